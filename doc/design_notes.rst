@@ -1,0 +1,157 @@
+Nowsem design notes
+===================
+
+1. Design failures and their fixes
+----------------------------------
+
+Each entry gives a failure met while the first circuits were designed,
+its cause and its fix. All were seen in schematic simulations with the
+kit's models at the corner named.
+
+1.1 Comparator
+~~~~~~~~~~~~~~
+
+Shared summing node
+  Both input pairs first drove one summing node. That node cannot go
+  below the NMOS pair's source or above the PMOS pair's source, so no
+  output threshold served every common mode and trips below 0.45 V
+  failed. Each pair now has diode loads and the two are summed through
+  mirrors.
+
+Regular PMOS loads
+  pfet_01v8 loads need about 1.0 V of VSG at 0.1 uA and pushed the NMOS
+  pair into triode. The loads are LVT PMOS, whose larger mismatch
+  coefficient (about 15.6 mV um) now dominates the comparator's offset
+  spread.
+
+Collapsed idle-side diodes
+  After deep saturation two collapsed diodes in series gave 145 ns of
+  delay at tt. Every diode load now carries a bleed of about 0.04 uA, so
+  the idle side never falls to a rail. The tt delay came down to 54 to
+  102 ns.
+
+Larger loads for matching
+  Loads of 12 to 16 um2 raised the gate capacitance and cut gm, and the
+  tt delay grew to 198 ns. The change was reverted.
+
+Long bleed devices
+  Bleeds of 0.42/8 um (strong inversion) moved the offset by 3 to 19 mV
+  without lowering the spread. The change was reverted.
+
+Parameter named ln
+  A netlist parameter named ln collided with ngspice's logarithm
+  function. It was renamed.
+
+Open: PMOS-only offset and ff low common mode
+  With only the PMOS pair active, the LVT NMOS summing mirror sits at
+  1.3 V drain against 0.43 V on its diode, copies 15 to 19% high in weak
+  inversion and gives about +6 mV of offset at tt (common mode 0.10 to
+  0.30 V). At ff 85 C and 0.15 V the PMOS pair runs into triode and the
+  offset reaches 17 mV. A cascode on the summing mirrors is the likely
+  fix and is not in the first cut.
+
+Open: near-trip supply current
+  With the input held within 1 mV of the trip point, the internal node
+  rests near mid-rail and the output inverter draws about 12 uA. It is
+  transient in normal use but is not a clean logic level.
+
+1.2 Level shifters, selector and head bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Model limits on long devices
+  nfet_01v8 at W = 0.42 um and L = 20 um aborted at ss (negative Pclm),
+  and pfet_01v8_lvt has no model above L = 20 um. The mirrors use
+  0.5/8 um NMOS and 0.42/8 um LVT PMOS.
+
+Standard PMOS bias diode
+  A pfet_01v8 diode needed 1.2 to 1.3 V of VSG and left the bias core's
+  output about 0.3 V of headroom at ss. The head's bias input diode is
+  LVT.
+
+Follower bias settling after SEL
+  The 0.2 uA diodes took 0.91 to 1.02 us to recharge about 200 fF of
+  mirror gates after a SEL change. A 40 fF MIM capacitor from SEL's
+  complement to each line supplies most of that charge, and the worst
+  settling to 1 mV is now 658 ns.
+
+Leaking line switch
+  The LVT device of each switched-off follower line leaked about 14 nA
+  at ff 85 C and moved the rail bias by 7% with SEL. The device whose
+  gate sits at the line's off-state rail is now standard threshold.
+
+Ground follower area against slew
+  A 36 um2 LVT PMOS follower unit took 136 ns to slew because of its
+  gate-to-well capacitance. It was cut to the 12 um2 matching minimum
+  (80 ns at tt). The ground follower still misses the 30 ns slew budget
+  (69 to 88 ns over the corners).
+
+Rail follower width
+  Rail followers with W/L of 1 or more put RS at 1.22 to 1.30 V for a
+  1.99 V rail at ff 85 C, above the comparator window. The 1/4 um unit
+  gives 1.19 V.
+
+Mirror length against mismatch
+  With L = 4 um mirrors the input-referred spread was 3.5 mV (rail) and
+  5.3 mV (ground). L = 8 um brought it to 2.3 and 3.7 mV.
+
+1.3 Bias core
+~~~~~~~~~~~~~
+
+Long PMOS model range
+  pfet_01v8 at L = 80 to 100 um has no model (the kit stops at about
+  20 um), and at ss L = 20 um fails. The start-up pull-up is a stack of
+  16 devices at 0.42/16 um.
+
+Start-up held off by coupling
+  With the pull-up gated from VN, the stack's gate capacitance coupled
+  the ramp into VN (0.3 to 0.4 V), a detector on VN held the kick off,
+  and ss started 4.3 us after the ramp. The stack gates now sit at VSSA
+  and the detector is gated by the output branch.
+
+Slow start-up node
+  The stack alone took 5 to 9 us to raise the kick node. A 128 fF MIM
+  capacitor to VDDA now lifts it with the ramp.
+
+Supply dependence
+  The weak-inversion K device moved the core current 2.2% over the
+  supply range. An LVT NMOS cascode pair fixed it, after regular
+  cascodes left the PMOS mirror only 0.28 V at ss 1.62 V.
+
+Integrator wobble
+  A 2% output wobble in the start-up transients came from the
+  trapezoidal integrator, not the circuit. Every bench runs with
+  method=gear.
+
+Open: output spread
+  The weak-inversion core gives -26% (ss -40 C) to +32% (ff 85 C), just
+  outside the 30% that the heads were designed for. A mixed-threshold
+  pair would roughly halve it and is not in the first cut. A 1 us ramp
+  overshoots by 28% before settling in about 1 us.
+
+1.4 Benches
+~~~~~~~~~~~
+
+Vectors lost between analyses
+  ngspice keeps a vector made after an analysis in that analysis's plot,
+  so a loop over DC sweeps lost its counters and thresholds. Every loop
+  vector is now made before the first analysis, in the const plot.
+
+Names shadowed by nodes
+  After a DC analysis of the one-head bench, the loop vector sel read as
+  the node voltage v(sel). Loop vectors now carry a mode_ prefix.
+
+Negative values in compose
+  compose parsed "1.95 -0.15" as one expression (1.80). Negative values
+  are written in parentheses.
+
+Redirection in let
+  "let b = f > half" is read by ngspice as output redirection. The decks
+  use gt and lt.
+
+Time step collapse at clear edges
+  The function bench's second run stopped with "timestep too small" on
+  a ground sense branch at a clear edge, after the first run had passed
+  in the same session, both with trapezoidal and with gear integration.
+  A current tolerance (abstol) of 10 pA, against the default 1 pA, lets
+  both runs finish. The smallest branch currents of interest are
+  about 40 nA.
