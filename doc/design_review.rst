@@ -114,3 +114,66 @@ which was read against the specification and the plan alone.
        rows at 30 mV.
      - pulse bench (14 cases), trip bench rows trip_error_rail_1v58,
        trip_error_gnd_0v00 and trip_error_gnd_0v05.
+   * - 11
+     - With fixed-seed mismatch at the slow corner a trip-point
+       difference of about 2.7 mV between two heads costs the 10 ns
+       spacing of the function bench's run B, so the later head could
+       latch in one order.
+     - major
+     - None in the circuit. The function rows run without mismatch
+       draws, where the two heads of run B are identical, and the
+       datasheet gives the ordering window as the head-to-head spread of
+       detection delay. A run B over mismatch samples is not built yet.
+     - function bench run B at every corner (nominal). The mismatch run
+       stands in signoff/pending (function_mismatch_order).
+   * - 12
+     - A 5 mV/us ramp reads the static trip point late by the
+       comparator's delay at the ramp's own small overdrive (estimated
+       4 to 6 mV), so each excursion lands about 46 mV past the true trip
+       point and the delay margin is overstated.
+     - major
+     - The pulse bench finds the static trip point by a DC search of the
+       same top-level netlist at the head's comparator output (5 mV,
+       0.5 mV, then 50 uV steps in the trip direction).
+     - pulse bench (pulse.NAME_trip_mv beside each delay).
+   * - 13
+     - The comparator hand-over band moves with the corner (ground near
+       0.16 to 0.22 V at ff 85 C), so hand-over rows at fixed thresholds
+       miss it at some corners.
+     - major
+     - The trip bench steps the rail every 100 mV (and at 1.58 V) and the
+       ground every 50 mV over the whole range, and the worst of each
+       range is a binding project row. The pulse cases stay at fixed
+       thresholds.
+     - trip bench rows trip_error_rail_range and trip_error_gnd_range,
+       30 seeds at every corner.
+   * - 14
+     - A DC search assumes one operating point. Hysteresis above the fine
+       window, or a bias core resting in its zero-current state, could
+       give no crossing or a plausible but false one.
+     - major
+     - The comparator has no positive feedback, and the trip bench prints
+       the up and down trip points (hysteresis) of every threshold. A
+       search that finds no crossing fails the run. The bench also reads
+       the head's bias current at its operating point and fails below
+       0.1 uA.
+     - trip bench (NAME_hysteresis_mv, ibias_ua). A planted fault that
+       removes the start-up is not built yet (faults in signoff/pending).
+   * - 15
+     - At a 0 V ground threshold the nominal ground is on neither side,
+       so a head with a small negative error latches at the clear release
+       and the search reads its start as the trip point.
+     - minor
+     - Already handled. Both 0 V cases start 100 mV inside the
+       threshold, and the trip search sweeps from 100 mV outside.
+     - pulse cases gnd_0v00_under and gnd_0v00_over, trip row
+       trip_error_gnd_0v00.
+   * - 16
+     - The 4:1 follower current sources were missing from the mismatch
+       budget, and in weak inversion their mismatch refers to the input
+       nearly one to one.
+     - minor
+     - Already handled in the circuit. The sinks and sources are L = 8 um
+       mirror units, and the block's 30-seed run that included them gave
+       2.3 mV (rail) and 3.7 mV (ground) one sigma.
+     - trip bench rows (every device draws its own mismatch).
