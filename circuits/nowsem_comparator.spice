@@ -22,37 +22,39 @@ xmpt2 sp    PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16   as=
 * Input stage
 * ==================================================================
 * nmos pair
-xmn1  p1    INS   sn   VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ 8 um2 for offset
-xmn2  p2    INR   sn   VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmn1  p1    INS   sn   VSSA sky130_fd_pr__nfet_01v8     w=8    l=4 ad=2.32   as=2.32   pd=16.58 ps=16.58   $ regular vt, 32 um2 for offset, load headroom
+xmn2  p2    INR   sn   VSSA sky130_fd_pr__nfet_01v8     w=8    l=4 ad=2.32   as=2.32   pd=16.58 ps=16.58
 
-* pmos pair, well tied to common source
-xmp3  n3    INS   sp   sp   sky130_fd_pr__pfet_01v8_lvt w=5    l=3 ad=1.45   as=1.45   pd=10.58 ps=10.58   $ 15 um2 for offset
-xmp4  n4    INR   sp   sp   sky130_fd_pr__pfet_01v8_lvt w=5    l=3 ad=1.45   as=1.45   pd=10.58 ps=10.58
+* The pmos pair well goes to VDDA, not to the common source. The body
+* effect raises its source at low common mode so that the long nmos
+* diodes below it keep the pair saturated down to 0.15 V.
+xmp3  n3    INS   sp   VDDA sky130_fd_pr__pfet_01v8_lvt w=24   l=3 ad=6.96   as=6.96   pd=48.58 ps=48.58   $ 72 um2 for offset, wide for gm
+xmp4  n4    INR   sp   VDDA sky130_fd_pr__pfet_01v8_lvt w=24   l=3 ad=6.96   as=6.96   pd=48.58 ps=48.58
 
 * pmos diode loads and summing mirror
-xmd1  p1    p1    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ lvt for nmos pair headroom
-xms1  n4    p1    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xmd2  p2    p2    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmd1  p1    p1    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.7  l=6 ad=0.203  as=0.203  pd=1.98  ps=1.98    $ long l, low gm/I for matching
+xms1  n4    p1    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.7  l=6 ad=0.203  as=0.203  pd=1.98  ps=1.98
+xmd2  p2    p2    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.7  l=6 ad=0.203  as=0.203  pd=1.98  ps=1.98
 
 * nmos diode loads and summing mirror
-xmd3  n3    n3    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ low vgs for pmos pair headroom
-xms3  p2    n3    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xmd4  n4    n4    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmd3  n3    n3    VSSA VSSA sky130_fd_pr__nfet_01v8     w=1    l=6 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ regular vt, long l for matching
+xms3  p2    n3    VSSA VSSA sky130_fd_pr__nfet_01v8     w=1    l=6 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmd4  n4    n4    VSSA VSSA sky130_fd_pr__nfet_01v8     w=1    l=6 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * Keep every diode load at about 0.04 uA so that the idle side does not
 * collapse to a rail. Recovery from deep saturation is then set by the
 * diode time constants rather than by slewing a rail-to-rail swing.
-xbn1  p1    NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.8  l=2 ad=0.232  as=0.232  pd=2.18  ps=2.18    $ one fifth of the reference
-xbn2  p2    NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.8  l=2 ad=0.232  as=0.232  pd=2.18  ps=2.18
-xbp3  n3    PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8  l=2 ad=0.232  as=0.232  pd=2.18  ps=2.18
-xbp4  n4    PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8  l=2 ad=0.232  as=0.232  pd=2.18  ps=2.18
+xbn1  p1    NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8     w=2    l=5 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ one fifth of the reference, area for matching
+xbn2  p2    NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8     w=2    l=5 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xbp3  n3    PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=5 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xbp4  n4    PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=5 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ==================================================================
 * Output stage
 * ==================================================================
 * push-pull current comparison
-xmo2  x     p2    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ matched to its diode
-xmo4  x     n4    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmo2  x     p2    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.7  l=6 ad=0.203  as=0.203  pd=1.98  ps=1.98    $ matched to its diode
+xmo4  x     n4    VSSA VSSA sky130_fd_pr__nfet_01v8     w=1    l=6 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * output inverter
 xmio  CMP   x     VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ long l limits crossing current
