@@ -42,13 +42,44 @@ Parameter named ln
   A netlist parameter named ln collided with ngspice's logarithm
   function. It was renamed.
 
-Open: PMOS-only offset and ff low common mode
-  With only the PMOS pair active, the LVT NMOS summing mirror sits at
-  1.3 V drain against 0.43 V on its diode, copies 15 to 19% high in weak
-  inversion and gives about +6 mV of offset at tt (common mode 0.10 to
-  0.30 V). At ff 85 C and 0.15 V the PMOS pair runs into triode and the
-  offset reaches 17 mV. A cascode on the summing mirrors is the likely
-  fix and is not in the first cut.
+Trip error over mismatch (first cut)
+  With LVT loads and mirrors at 4/2 um in weak inversion, the head's trip
+  error over 30 seeds had a one-sigma of about 8.5 mV and a mean of about
+  -4 mV at the pin. Mean plus or minus three sigma reached -29.5 mV
+  (rail) and 33 mV (ground) at tt, and -31 to -38 mV at ss -40 C 1.62 V
+  (trip bench, signoff sim with 30 samples, schematic). The loads'
+  threshold mismatch referred to the input nearly one to one.
+
+Second cut for matching
+  The NMOS pair became regular threshold at 8/4 um and the LVT PMOS pair
+  24/3 um. The loads and mirrors run at lower gm/I (LVT PMOS 0.7/6 um,
+  regular NMOS 1/6 um) and the bleeds grew to 2/5 um. The comparator's
+  own one-sigma offset fell to 2.7 to 4.7 mV from 0.45 to 1.2 V common
+  mode (5.8 mV at 0.15 V), against 6.9 to 11.6 mV before, and the tt
+  systematic offset at low common mode fell from about +6 mV to below
+  0.7 mV. The worst tt delay in the block bench rose to 149 ns.
+
+PMOS pair well
+  In the second cut the PMOS pair's well is tied to VDDA rather than to
+  its common source. The body effect lifts the pair's source at low
+  common mode, so the long NMOS diodes below it leave the pair
+  saturated down to 0.15 V. This reverses the plan's fix for the slow
+  cold hand-over, so the hand-over is held by measurement instead: the
+  block's systematic offset at ss -40 C 1.62 V stays within 0.8 mV from
+  0.10 to 1.25 V, and the trip bench's hand-over and range rows cover
+  it at every corner.
+
+Wide PMOS pair in triode
+  A 48/2 um PMOS pair left only 0.02 V across the pair at ff 85 C and
+  0.15 V common mode, the delay grew to 636 ns and the output inverter
+  drew 17.8 uA. The 24/3 um pair restores 46 mV, which is still the
+  tightest headroom in the comparator and is why the ff offset grows
+  below 0.2 V (13 mV at 0.15 V).
+
+Long slow loads
+  L = 8 um loads gave 4.3 mV of spread at 0.15 V but 254 ns of tt
+  delay, because long low-gm diodes recover slowly from the idle side.
+  The loads were shortened to L = 6 um.
 
 Open: near-trip supply current
   With the input held within 1 mV of the trip point, the internal node

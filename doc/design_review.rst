@@ -8,9 +8,11 @@ The plan was read against the specification before any design work, and
 each finding was given a test or a run. The table below lists every
 finding with its failing case, its severity, the fix taken, and the test
 or run that covers it. Rows 9 and 10 come from a second reading of the
-plan. Rows from 11 on come from the review of the architecture change
+plan. Rows 11 to 16 come from the review of the architecture change
 (per-head references, hand-over cases, bias interface, DC trip search),
-which was read against the specification and the plan alone.
+and rows 17 to 20 from the review of the comparator's second cut (regular
+NMOS pair, PMOS pair well at VDDA). Both reviews read the specification,
+the plan and the change alone, and simulated nothing.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +48,10 @@ which was read against the specification and the plan alone.
        PMOS LVT pair stops near 0.65 V, so a rail near 1.56 to 1.60 V or
        a ground near 0 V lands in a dead band.
      - major
-     - The comparator PMOS pair has its well tied to its common source,
-       and both tails saturate within about 0.1 V.
+     - The plan tied the comparator PMOS pair's well to its common
+       source. The second cut of the comparator ties it to VDDA and uses
+       long NMOS diodes instead (see the design notes), and holds the
+       hand-over by measurement at every corner.
      - trip bench figures rail_1v58, gnd_0v00 and gnd_0v05 and the pulse
        bench hand-over cases (see rows 9 and 10).
    * - 4
@@ -177,3 +181,43 @@ which was read against the specification and the plan alone.
        mirror units, and the block's 30-seed run that included them gave
        2.3 mV (rail) and 3.7 mV (ground) one sigma.
      - trip bench rows (every device draws its own mismatch).
+   * - 17
+     - At ff 85 C a -0.15 V ground threshold reaches the comparator near
+       0.19 V, where the PMOS pair with its well at VDDA is leaving
+       saturation (13 mV systematic offset at 0.15 V, 4.9 mV at 0.20 V),
+       and at ff 85 C 1.62 V the region moves up. Estimated trip error
+       33 mV and drift 10 to 13 mV there.
+     - blocker (estimate)
+     - Not fixed yet. The trip and tempco benches hold the -0.15 V case at
+       ff 85 C 1.98 V with mismatch. The ff 85 C 1.62 V crossing is not a
+       locked corner and is not run yet. LVT NMOS diodes under the PMOS
+       pair are the suggested fix.
+     - trip_error_gnd_m0v15, trip_error_gnd_range and trip_drift at
+       ff_085C_1v98. The 1.62 V crossing stands in signoff/pending
+       (corner_crossings).
+   * - 18
+     - The comparator's LVT PMOS loads (0.7/6 um) are far smaller than its
+       pairs, so its spread (up to 4.7 mV rail side, 5.8 mV at 0.15 V)
+       exceeds the plan's allocation, and it was measured at tt only.
+     - major
+     - None beyond the second cut. The binding figure is the head's trip
+       error over 30 seeds at every corner, which includes this spread.
+     - trip bench rows, 30 seeds at all three corners.
+   * - 19
+     - The regular NMOS pair needs about 0.76 V at ss -40 C, so the pair
+       overlap shrinks to about 0 to 90 mV and moves to rail 1.64 to
+       1.72 V and ground 0.03 to 0.13 V.
+     - minor (unproven)
+     - The trip bench steps the ground every 50 mV and the rail every
+       100 mV with mismatch, which reaches the moved band, and the pulse
+       bench's ground 0.05 V cases lie inside it.
+     - trip_error_rail_range and trip_error_gnd_range at ss_n40C_1v62.
+   * - 20
+     - The block figures of the second cut used ideal bias references,
+       while the beta multiplier moves the tails by -26% to +32% over the
+       corners.
+     - minor (unproven)
+     - Every project bench runs the comparator from the real bias core
+       and head bias.
+     - trip, tempco and pulse benches (one head with nowsem_bias, or the
+       whole top).
