@@ -59,6 +59,20 @@ Second cut for matching
   systematic offset at low common mode fell from about +6 mV to below
   0.7 mV. The worst tt delay in the block bench rose to 149 ns.
 
+Trip error over mismatch (second cut)
+  With the second cut every trip-error row met its limit at all three
+  corners in the full sign-off run (worst -20.9 mV on the rail range at
+  ss -40 C 1.62 V and 24.7 mV on the ground range at ff 85 C 1.98 V,
+  30 seeds, schematic). The first cut was the first recorded attempt and
+  this is the second.
+
+Stretch row lost
+  The second cut's slower recovery raised the worst 300 ns detection
+  delay to 192 ns at tt and 245 ns at ss -40 C 1.62 V (full sign-off
+  run, schematic), still inside the 300 ns row, but 11 of the 14 cases
+  now miss the 100 ns stretch excursion at tt, against 1 with the first
+  cut. Speed was traded for the binding trip-error rows.
+
 PMOS pair well
   In the second cut the PMOS pair's well is tied to VDDA rather than to
   its common source. The body effect lifts the pair's source at low

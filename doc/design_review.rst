@@ -188,10 +188,12 @@ the plan and the change alone, and simulated nothing.
        and at ff 85 C 1.62 V the region moves up. Estimated trip error
        33 mV and drift 10 to 13 mV there.
      - blocker (estimate)
-     - Not fixed yet. The trip and tempco benches hold the -0.15 V case at
-       ff 85 C 1.98 V with mismatch. The ff 85 C 1.62 V crossing is not a
-       locked corner and is not run yet. LVT NMOS diodes under the PMOS
-       pair are the suggested fix.
+     - No change so far. In the full sign-off run the -0.15 V case at
+       ff 85 C 1.98 V gave 22.4 mV (30 seeds, schematic) and the worst
+       drift at that corner 3.4 mV, so the estimate did not hold there.
+       The ff 85 C 1.62 V crossing is not a locked corner and is not run
+       yet. LVT NMOS diodes under the PMOS pair are the suggested fix if
+       it fails.
      - trip_error_gnd_m0v15, trip_error_gnd_range and trip_drift at
        ff_085C_1v98. The 1.62 V crossing stands in signoff/pending
        (corner_crossings).

@@ -42,7 +42,48 @@ EN, SEL and POL must change only while CLR is asserted.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/nowsem.toml`
+in the work tree on the schematic netlists (kit devices with junction areas
+and estimated wire loads, no layout yet), the same run that the CI table in
+section 3 times. Worst is the worst value over the corners that the row
+names. Trip errors are mean plus or minus three sigma over 30 fixed mismatch
+seeds at each corner.
+
+| Row | Bench | Limit | Worst | Corner of the worst | Status |
+|---|---|---|---|---|---|
+| quiescent current, four heads armed | iq | at most 22 uA | 14.33 uA | tt_027C_1v80 (only) | met, schematic |
+| 300 ns excursions missed, 14 cases | pulse | 0 | 0 | every corner | met, schematic |
+| trip error, rail 1.55 V | trip | within 30 mV | -18.9 mV | ss_n40C_1v62 | met, schematic |
+| trip error, rail 1.95 V | trip | within 30 mV | -20.1 mV | ss_n40C_1v62 | met, schematic |
+| trip error, ground -0.15 V | trip | within 30 mV | 22.4 mV | ff_085C_1v98 | met, schematic |
+| trip error, ground 0.25 V | trip | within 30 mV | -15.6 mV | ss_n40C_1v62 | met, schematic |
+| trip error, rail 1.58 V (project row) | trip | within 30 mV | -18.9 mV | ss_n40C_1v62 | met, schematic |
+| trip error, ground 0 V (project row) | trip | within 30 mV | 16.3 mV | ff_085C_1v98 | met, schematic |
+| trip error, ground 0.05 V (project row) | trip | within 30 mV | -15.5 mV | ss_n40C_1v62 | met, schematic |
+| worst trip error over the rail range (project row) | trip | within 30 mV | -20.9 mV | ss_n40C_1v62 | met, schematic |
+| worst trip error over the ground range (project row) | trip | within 30 mV | 24.7 mV | ff_085C_1v98 | met, schematic |
+| trip drift, -40 and 85 C against 27 C | tempco | at most 12 mV | 3.44 mV | ff_085C_1v98 | met, schematic |
+| armed after a 10 us ramp, clear until 15 us | startup | at most 20 us | 15.005 us | every corner | met, schematic |
+| false flags after the clear | startup | 0 | 0 | every corner | met, schematic |
+| bias start-up after 1, 10 and 100 us ramps | bias | at most 5 us | 1.16 us | ss_n40C_1v62 | met, schematic |
+| published sequence, wrong flag bits | function | 0 | 0 | every corner | met, schematic |
+| flag checkpoints | function | at least 12 | 15 | every corner | met, schematic |
+| 100 ns excursions missed at typical (stretch) | pulse | 0 | 11 of 14 | tt_027C_1v80 | missed, schematic |
+| model delay agreement | model | within 20% | | | not built |
+| controller latency, index, bench, reset | capture | | | | not built |
+| controller flow violations and slack | flow | | | | not built |
+
+The worst 300 ns detection delays in the same run were 192 ns at
+tt_027C_1v80, 245 ns at ss_n40C_1v62 and 176 ns at ff_085C_1v98 (pulse
+bench, from the input crossing the static trip point to FLAG at half of
+VDDA). The stretch row is lost because the comparator was slowed to meet
+the trip-error rows (see doc/design_notes.rst). The design review findings
+and their tests are in doc/design_review.rst.
+
+Two plots from the same run are in doc/plots (made by
+doc/plots/make_plots.py from the run folders, schematic). The first shows
+the pulse bench's rail 1.55 V undershoot case at tt_027C_1v80, the second
+the bias start-up at the three ramp rates at ss_n40C_1v62.
 
 ## 3. Tools and set-up
 
@@ -64,7 +105,23 @@ On a fresh machine two commands do the whole set-up:
 `signoff/nowsem.limits.toml` and are never edited here (`make lock`
 refreshes the copy).
 
-CI_TIME_TABLE
+The whole of CI took 40 minutes on 8 cores in the last full run, which
+is over the 30 minutes that CI aims at. The trip bench's 90 mismatch runs
+and the pulse bench's DC trip searches on the whole top level take most of
+it. The next table gives each bench's share from that run, as the sum of
+its runs' times and as the span from its first start to its last end (runs
+share the 8 cores, so spans overlap).
+
+| Bench | Runs | Sum of run times (min) | Span (min) |
+|---|---|---|---|
+| iq | 1 | 0.3 | 0.3 |
+| pulse | 3 | 47.4 | 20.2 |
+| trip | 90 | 260.1 | 39.6 |
+| tempco | 3 | 4.1 | 1.6 |
+| startup | 3 | 0.9 | 0.5 |
+| bias | 3 | 1.6 | 0.7 |
+| function | 3 | 3.3 | 1.4 |
+| pytest (tests/) | 1 | under 0.1 | under 0.1 |
 
 ## 4. Layout of the repository
 
