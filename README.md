@@ -105,8 +105,10 @@ On a fresh machine two commands do the whole set-up:
 `signoff/nowsem.limits.toml` and are never edited here (`make lock`
 refreshes the copy).
 
-The whole of CI took 40 minutes on 8 cores in the last full run, which
-is over the 30 minutes that CI aims at. The trip bench's 90 mismatch runs
+The whole sign-off run took 40 minutes on 8 cores in the work tree, and
+`.ci/run` in a fresh clone with an empty HOME took about 38 minutes and
+gave the same table of figures. Both are over the 30 minutes that CI aims
+at. The trip bench's 90 mismatch runs
 and the pulse bench's DC trip searches on the whole top level take most of
 it. The next table gives each bench's share from that run, as the sum of
 its runs' times and as the span from its first start to its last end (runs
