@@ -98,7 +98,8 @@ Long slow loads
 Open: near-trip supply current
   With the input held within 1 mV of the trip point, the internal node
   rests near mid-rail and the output inverter draws about 12 uA. It is
-  transient in normal use but is not a clean logic level.
+  transient in normal use but is not a clean logic level. This was
+  measured on the first cut and has not been measured on the second.
 
 1.2 Level shifters, selector and head bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
