@@ -20,6 +20,15 @@ def figures(capsys):
     return values
 
 
+def case_folder(tmp_path, name):
+    """Copy of a synthetic run folder, with its log under the name that
+    the deck's own log has in a real run folder."""
+    folder = tmp_path / name
+    shutil.copytree(os.path.join(CASES, name), folder)
+    os.rename(folder / "run_log.txt", folder / "run.log")
+    return folder
+
+
 def run(monkeypatch, capsys, bench, folder):
     monkeypatch.setenv("SIGNOFF_DIR", folder)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -30,8 +39,8 @@ def run(monkeypatch, capsys, bench, folder):
 # ------------------------------------------------------------------
 # pulse
 # ------------------------------------------------------------------
-def test_pulse_known_answers(monkeypatch, capsys):
-    code, values = run(monkeypatch, capsys, "pulse", os.path.join(CASES, "pulse_run"))
+def test_pulse_known_answers(monkeypatch, capsys, tmp_path):
+    code, values = run(monkeypatch, capsys, "pulse", str(case_folder(tmp_path, "pulse_run")))
     assert code == 0
     assert values["cases"] == 2
     assert values["missed"] == 0
@@ -46,8 +55,7 @@ def test_pulse_known_answers(monkeypatch, capsys):
 
 
 def test_pulse_swapped_edge_is_refused(monkeypatch, capsys, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(os.path.join(CASES, "pulse_run"), folder)
+    folder = case_folder(tmp_path, "pulse_run")
     log = (folder / "run.log").read_text().replace("0 0 fall 1.55", "0 0 rise 1.55")
     (folder / "run.log").write_text(log)
     code, _ = run(monkeypatch, capsys, "pulse", str(folder))
@@ -55,16 +63,14 @@ def test_pulse_swapped_edge_is_refused(monkeypatch, capsys, tmp_path):
 
 
 def test_pulse_missing_wave_fails(monkeypatch, capsys, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(os.path.join(CASES, "pulse_run"), folder)
+    folder = case_folder(tmp_path, "pulse_run")
     os.remove(folder / "pulse_gnd_0v25_over.txt")
     code, _ = run(monkeypatch, capsys, "pulse", str(folder))
     assert code == 1
 
 
 def test_pulse_garbled_log_fails(monkeypatch, capsys, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(os.path.join(CASES, "pulse_run"), folder)
+    folder = case_folder(tmp_path, "pulse_run")
     (folder / "run.log").write_text("pulse_case rail_1v55_under 0 0 fall\n")
     code, _ = run(monkeypatch, capsys, "pulse", str(folder))
     assert code == 1
@@ -79,8 +85,8 @@ def test_pulse_without_cases_fails(monkeypatch, capsys, tmp_path):
 # ------------------------------------------------------------------
 # trip and tempco
 # ------------------------------------------------------------------
-def test_trip_worst_direction_with_sign(monkeypatch, capsys):
-    code, values = run(monkeypatch, capsys, "trip", os.path.join(CASES, "trip_run"))
+def test_trip_worst_direction_with_sign(monkeypatch, capsys, tmp_path):
+    code, values = run(monkeypatch, capsys, "trip", str(case_folder(tmp_path, "trip_run")))
     assert code == 0
     # down sweep is worse and negative in one case, up sweep in the other
     assert values["rail_1v55_mv"] == pytest.approx(-8.0, abs=0.01)
@@ -91,8 +97,8 @@ def test_trip_worst_direction_with_sign(monkeypatch, capsys):
     assert values["gnd_worst_mv"] == pytest.approx(-14.0, abs=0.01)
 
 
-def test_tempco_worst_drift_in_both_orders(monkeypatch, capsys):
-    code, values = run(monkeypatch, capsys, "tempco", os.path.join(CASES, "tempco_run"))
+def test_tempco_worst_drift_in_both_orders(monkeypatch, capsys, tmp_path):
+    code, values = run(monkeypatch, capsys, "tempco", str(case_folder(tmp_path, "tempco_run")))
     assert code == 0
     assert values["rail_1v55_drift_m40c_mv"] == pytest.approx(1.0, abs=0.01)
     assert values["rail_1v55_drift_85c_mv"] == pytest.approx(7.0, abs=0.01)
@@ -101,8 +107,7 @@ def test_tempco_worst_drift_in_both_orders(monkeypatch, capsys):
 
 
 def test_tempco_missing_temperature_fails(monkeypatch, capsys, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(os.path.join(CASES, "tempco_run"), folder)
+    folder = case_folder(tmp_path, "tempco_run")
     lines = (folder / "run.log").read_text().splitlines()
     (folder / "run.log").write_text("\n".join(l for l in lines if " 27 " not in l) + "\n")
     code, _ = run(monkeypatch, capsys, "tempco", str(folder))
@@ -112,8 +117,8 @@ def test_tempco_missing_temperature_fails(monkeypatch, capsys, tmp_path):
 # ------------------------------------------------------------------
 # bias
 # ------------------------------------------------------------------
-def test_bias_start_time_known_answer(monkeypatch, capsys):
-    code, values = run(monkeypatch, capsys, "bias", os.path.join(CASES, "bias_run"))
+def test_bias_start_time_known_answer(monkeypatch, capsys, tmp_path):
+    code, values = run(monkeypatch, capsys, "bias", str(case_folder(tmp_path, "bias_run")))
     assert code == 0
     assert values["start_us"] == pytest.approx(2.0, abs=0.01)
     assert values["ramp_10u_i0_ua"] == pytest.approx(0.2, abs=1e-6)
@@ -123,3 +128,9 @@ def test_no_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["trip"]) == 1
     assert post.main(["nonsense"]) == 2
+
+
+def test_missing_run_log_fails(monkeypatch, capsys):
+    # the stored case folder holds run_log.txt, never run.log
+    code, _ = run(monkeypatch, capsys, "pulse", os.path.join(CASES, "pulse_run"))
+    assert code == 1
