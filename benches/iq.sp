@@ -31,13 +31,13 @@ foreach source vrail0 vrail1 vrail2 vrail3 vlgnd0 vlgnd1 vlgnd2 vlgnd3 vvrh0 vvr
   meas tran i_pin avg i($source) from=16u to=18u
   let pins = pins + abs(i_pin)
 end
-meas tran flags_max max v(flag0) from=16u to=18u
+meas tran f0 max v(flag0) from=16u to=18u
 meas tran f1 max v(flag1) from=16u to=18u
 meas tran f2 max v(flag2) from=16u to=18u
 meas tran f3 max v(flag3) from=16u to=18u
 
 * a head that latched is not idle, so the figure is refused
-let latched = (flags_max gt 0.5) + (f1 gt 0.5) + (f2 gt 0.5) + (f3 gt 0.5)
+let latched = (f0 gt 0.5) + (f1 gt 0.5) + (f2 gt 0.5) + (f3 gt 0.5)
 if latched gt 0
   echo "iq: $&latched flags set during the idle window"
   quit 1

@@ -6,7 +6,10 @@ Nowsem design notes
 
 Each entry gives a failure met while the first circuits were designed,
 its cause and its fix. All were seen in schematic simulations with the
-kit's models at the corner named.
+kit's models at the corner named. Figures in sections 1.1 to 1.3 come
+from block-level scratch decks run while each block was designed, which
+are not kept in the repository, unless the entry names the trip bench
+or the full sign-off run.
 
 1.1 Comparator
 ~~~~~~~~~~~~~~
@@ -193,6 +196,24 @@ Negative values in compose
 Redirection in let
   "let b = f > half" is read by ngspice as output redirection. The decks
   use gt and lt.
+
+Variable names run into text
+  In the pulse deck, v(xdut.xhead$h.cmp) and pulse_$name.txt did not
+  expand, because ngspice reads the dot as part of the variable's name.
+  The decks write {$h} and {$name}.
+
+Static trip point read late by a ramp
+  A 5 mV/us transient ramp reads the trip point late by the comparator's
+  delay at the ramp's own small overdrive, which overstates the
+  excursion (review finding 12). The pulse bench now finds it with a DC
+  search at the comparator output.
+
+Slow DC search of the whole top level
+  Each DC point of the four-head top level took about 0.1 s, so a search
+  of 270 points took about 36 s a case (one case run alone, tt). The
+  searches now use 5 mV, 0.5 mV and 50 uV steps (80 points), and the
+  trip bench 120 points a threshold. CI still takes about 38 to 40
+  minutes, over its 30 minute aim.
 
 Time step collapse at clear edges
   The function bench's second run stopped with "timestep too small" on
