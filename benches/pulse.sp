@@ -3,12 +3,12 @@ Nowsem pulse bench: 300 ns and 100 ns excursions past the static trip point
 * pulse.sp  --  static trip point, then short excursions
 * ------------------------------------------------------------------
 * Each case runs on head (index mod 4) while the other heads stay
-* armed on their rails, idle at 1.80 V against 1.55 V. A DC sweep of
-* the input in the trip direction finds the static trip point at the
-* head's comparator output, in three steps from 5 mV to 50 uV. A transient then sends a
-* 300 ns and a 100 ns excursion 40 mV past it, each after a clear.
-* A slow transient ramp would read late by the comparator's delay at
-* the ramp's small overdrive, and so overstate the excursion.
+* armed on their rails, idle at 1.80 V against 1.55 V. The static trip
+* point at the head's comparator output is bisected between operating
+* points 100 mV either side of the threshold, and a transient then
+* sends a 300 ns and a 100 ns excursion 40 mV past it, each after a
+* clear. A slow transient ramp would read late by the comparator's
+* delay at the ramp's small overdrive, and so overstate the excursion.
 
 .param v_start = {vdd}
 .param t_ramp  = 1n
@@ -38,22 +38,22 @@ vri0 rail_s0 rp0 {rail0 ? cidle : 1.8}
 vri1 rail_s1 rp1 {rail1 ? cidle : 1.8}
 vri2 rail_s2 rp2 {rail2 ? cidle : 1.8}
 vri3 rail_s3 rp3 {rail3 ? cidle : 1.8}
-vrp0 rp0 0 pwl(0 0 4u 0 4.01u {rail0*pa} 4.3u {rail0*pa} 4.31u 0 10u 0 10.01u {rail0*pb} 10.1u {rail0*pb} 10.11u 0)
-vrp1 rp1 0 pwl(0 0 4u 0 4.01u {rail1*pa} 4.3u {rail1*pa} 4.31u 0 10u 0 10.01u {rail1*pb} 10.1u {rail1*pb} 10.11u 0)
-vrp2 rp2 0 pwl(0 0 4u 0 4.01u {rail2*pa} 4.3u {rail2*pa} 4.31u 0 10u 0 10.01u {rail2*pb} 10.1u {rail2*pb} 10.11u 0)
-vrp3 rp3 0 pwl(0 0 4u 0 4.01u {rail3*pa} 4.3u {rail3*pa} 4.31u 0 10u 0 10.01u {rail3*pb} 10.1u {rail3*pb} 10.11u 0)
+vrp0 rp0 0 pwl(0 0 1.5u 0 1.51u {rail0*pa} 1.8u {rail0*pa} 1.81u 0 4u 0 4.01u {rail0*pb} 4.1u {rail0*pb} 4.11u 0)
+vrp1 rp1 0 pwl(0 0 1.5u 0 1.51u {rail1*pa} 1.8u {rail1*pa} 1.81u 0 4u 0 4.01u {rail1*pb} 4.1u {rail1*pb} 4.11u 0)
+vrp2 rp2 0 pwl(0 0 1.5u 0 1.51u {rail2*pa} 1.8u {rail2*pa} 1.81u 0 4u 0 4.01u {rail2*pb} 4.1u {rail2*pb} 4.11u 0)
+vrp3 rp3 0 pwl(0 0 1.5u 0 1.51u {rail3*pa} 1.8u {rail3*pa} 1.81u 0 4u 0 4.01u {rail3*pb} 4.1u {rail3*pb} 4.11u 0)
 
 vgi0 lgnd_s0 gp0 {gnd0 ? cidle : 0}
 vgi1 lgnd_s1 gp1 {gnd1 ? cidle : 0}
 vgi2 lgnd_s2 gp2 {gnd2 ? cidle : 0}
 vgi3 lgnd_s3 gp3 {gnd3 ? cidle : 0}
-vgp0 gp0 0 pwl(0 0 4u 0 4.01u {gnd0*pa} 4.3u {gnd0*pa} 4.31u 0 10u 0 10.01u {gnd0*pb} 10.1u {gnd0*pb} 10.11u 0)
-vgp1 gp1 0 pwl(0 0 4u 0 4.01u {gnd1*pa} 4.3u {gnd1*pa} 4.31u 0 10u 0 10.01u {gnd1*pb} 10.1u {gnd1*pb} 10.11u 0)
-vgp2 gp2 0 pwl(0 0 4u 0 4.01u {gnd2*pa} 4.3u {gnd2*pa} 4.31u 0 10u 0 10.01u {gnd2*pb} 10.1u {gnd2*pb} 10.11u 0)
-vgp3 gp3 0 pwl(0 0 4u 0 4.01u {gnd3*pa} 4.3u {gnd3*pa} 4.31u 0 10u 0 10.01u {gnd3*pb} 10.1u {gnd3*pb} 10.11u 0)
+vgp0 gp0 0 pwl(0 0 1.5u 0 1.51u {gnd0*pa} 1.8u {gnd0*pa} 1.81u 0 4u 0 4.01u {gnd0*pb} 4.1u {gnd0*pb} 4.11u 0)
+vgp1 gp1 0 pwl(0 0 1.5u 0 1.51u {gnd1*pa} 1.8u {gnd1*pa} 1.81u 0 4u 0 4.01u {gnd1*pb} 4.1u {gnd1*pb} 4.11u 0)
+vgp2 gp2 0 pwl(0 0 1.5u 0 1.51u {gnd2*pa} 1.8u {gnd2*pa} 1.81u 0 4u 0 4.01u {gnd2*pb} 4.1u {gnd2*pb} 4.11u 0)
+vgp3 gp3 0 pwl(0 0 1.5u 0 1.51u {gnd3*pa} 1.8u {gnd3*pa} 1.81u 0 4u 0 4.01u {gnd3*pb} 4.1u {gnd3*pb} 4.11u 0)
 
-* clear until 3 us, and again from 6 to 9 us
-vclr clr_s 0 pwl(0 {vdd} 3u {vdd} 3.005u 0 6u 0 6.005u {vdd} 9u {vdd} 9.005u 0)
+* clear until 1 us, and again from 2.6 to 3.6 us
+vclr clr_s 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 2.6u 0 2.605u {vdd} 3.6u {vdd} 3.605u 0)
 
 .save v(vdda) v(rail0) v(rail1) v(rail2) v(rail3) v(lgnd0) v(lgnd1) v(lgnd2) v(lgnd3)
 .save v(flag0) v(flag1) v(flag2) v(flag3)
@@ -77,14 +77,16 @@ compose case_idle values 1.80 1.45 2.05 1.80 0     (-0.25) 0.35 0    1.80 1.48 0
 * so survive every later analysis of the loop
 let half = 0
 let excursion = 0
-let trip_level = 0
 let supply = 0
-let sweep_from = 0
-let sweep_to = 0
-let sweep_step = 0
-let coarse = 0
-let medium = 0
-let fine = 0
+let idle_end = 0
+let trip_end = 0
+let middle = 0
+let out_idle = 0
+let out_trip = 0
+let out_middle = 0
+let count = 0
+let bracket_in = vector(2)
+let bracket_out = vector(2)
 let i = 0
 foreach name $names
   let mode_head = i - 4 * floor(i / 4)
@@ -97,9 +99,11 @@ foreach name $names
   if mode_sel = 0
     set pin = rail
     set source = vri$h
+    set node = rail$h
   else
     set pin = lgnd
     set source = vgi$h
+    set node = lgnd$h
   end
   if mode_pol = 0
     set edge = rise
@@ -107,7 +111,7 @@ foreach name $names
     set edge = fall
   end
 
-  * static trip point, swept in the trip direction
+  * static trip point, bisected from 100 mV either side
   alterparam hd = $&mode_head
   alterparam csel = $&mode_sel
   alterparam cpol = $&mode_pol
@@ -116,33 +120,68 @@ foreach name $names
   alterparam pa = 0
   alterparam pb = 0
   reset
-  let sweep_from = mode_thr - mode_dir * 0.1
-  let sweep_to = mode_thr + mode_dir * 0.1
-  let sweep_step = mode_dir * 5m
-  dc $source $&sweep_from $&sweep_to $&sweep_step
-  let supply = v(vdda)[0]
+  let idle_end = mode_thr - mode_dir * 0.1
+  alter $source dc = $&idle_end
+  op
+  let supply = v(vdda)
   let half = supply / 2
-  meas dc coarse when v(xdut.xhead{$h}.cmp)=$&half $edge=1
-  let sweep_from = coarse - mode_dir * 5m
-  let sweep_to = coarse + mode_dir * 5m
-  let sweep_step = mode_dir * 0.5m
-  dc $source $&sweep_from $&sweep_to $&sweep_step
-  meas dc medium when v(xdut.xhead{$h}.cmp)=$&half $edge=1
-  let sweep_from = medium - mode_dir * 0.5m
-  let sweep_to = medium + mode_dir * 0.5m
-  let sweep_step = mode_dir * 50u
-  dc $source $&sweep_from $&sweep_to $&sweep_step
-  meas dc fine when v(xdut.xhead{$h}.cmp)=$&half $edge=1
-  let trip_level = fine
+  let idle_end = v($node)
+  let out_idle = v(xdut.xhead{$h}.cmp)
+  let trip_end = mode_thr + mode_dir * 0.1
+  alter $source dc = $&trip_end
+  op
+  let trip_end = v($node)
+  let out_trip = v(xdut.xhead{$h}.cmp)
+  if mode_dir * (out_idle - half) gt 0
+    echo "pulse: $name is tripped 100 mV inside its threshold"
+    quit 1
+  end
+  if mode_dir * (out_trip - half) lt 0
+    echo "pulse: $name is not tripped 100 mV past its threshold"
+    quit 1
+  end
+  let count = 0
+  while count lt 15
+    let middle = (idle_end + trip_end) / 2
+    alter $source dc = $&middle
+    op
+    let middle = v($node)
+    let out_middle = v(xdut.xhead{$h}.cmp)
+    if mode_dir * (out_middle - half) gt 0
+      let trip_end = middle
+      let out_trip = out_middle
+    else
+      let idle_end = middle
+      let out_idle = out_middle
+    end
+    let count = count + 1
+  end
 
-  * excursions 40 mV past it
-  let excursion = trip_level + mode_dir * 0.04 - mode_idle
+  * bracket to file in rising input, where CMP always rises
+  if mode_dir gt 0
+    let bracket_in[0] = idle_end
+    let bracket_in[1] = trip_end
+    let bracket_out[0] = out_idle
+    let bracket_out[1] = out_trip
+  else
+    let bracket_in[0] = trip_end
+    let bracket_in[1] = idle_end
+    let bracket_out[0] = out_trip
+    let bracket_out[1] = out_idle
+  end
+  let trip_in = bracket_in
+  let trip_out = bracket_out
+  setscale trip_in
+  wrdata pulse_{$name}_trip.txt trip_out
+
+  * excursions 40 mV past the bracket's untripped end
+  let excursion = idle_end + mode_dir * 0.04 - mode_idle
   alterparam pa = $&excursion
   alterparam pb = $&excursion
   reset
-  tran 1n 11.5u
+  tran 1n 5u
   wrdata pulse_{$name}.txt v({$pin}{$h}) v(xdut.xhead{$h}.ins) v(xdut.xhead{$h}.inr) v(flag{$h})
-  echo "pulse_case $name $&mode_head $&mode_sel $edge $&mode_thr $&trip_level"
+  echo "pulse_case $name $&mode_head $&mode_sel $edge $&mode_thr"
   let i = i + 1
 end
 .endc

@@ -52,7 +52,7 @@ def figure(name, value):
 # pulse: detection, delay and follower lag of each excursion
 # ------------------------------------------------------------------
 # window start, flag check time and length of the two excursions
-WINDOWS = (("300ns", 3.95e-6, 5.9e-6), ("100ns", 9.95e-6, 11.4e-6))
+WINDOWS = (("300ns", 1.45e-6, 2.5e-6), ("100ns", 3.95e-6, 4.9e-6))
 
 
 def pulse_case(data, trip, edge, half):
@@ -78,11 +78,13 @@ def pulse_case(data, trip, edge, half):
 def post_pulse(folder):
     half = supply() / 2
     missed = {"300ns": 0, "100ns": 0}
-    cases = case_lines(folder, "pulse_case", 6)
-    for name, head, sel, edge, threshold, trip in cases:
+    delays = []
+    lags = []
+    cases = case_lines(folder, "pulse_case", 5)
+    for name, head, sel, edge, threshold in cases:
         data = read_wrdata(os.path.join(folder, f"pulse_{name}.txt"),
                            ["pin", "ins", "inr", "flag"])
-        trip = float(trip)
+        trip = bracket_trip(os.path.join(folder, f"pulse_{name}_trip.txt"), half)
         figure(f"{name}_trip_mv", (trip - float(threshold)) * 1e3)
         for label, (detected, latency, lag) in pulse_case(data, trip, edge, half).items():
             if not detected:
@@ -92,20 +94,44 @@ def post_pulse(folder):
                 figure(f"{name}_{label}_delay_ns", latency * 1e9)
             if lag is not None:
                 figure(f"{name}_{label}_lag_ns", lag * 1e9)
+            if label == "300ns":
+                if latency is not None:
+                    delays.append(latency)
+                if lag is not None:
+                    lags.append(lag)
     figure("cases", len(cases))
     figure("missed", missed["300ns"])
     figure("missed_100ns", missed["100ns"])
+    if missed["300ns"]:
+        print("pulse: worst delay and lag are over the detected 300 ns cases only")
+    if delays:
+        figure("delay_worst_ns", max(delays) * 1e9)
+    if lags:
+        figure("lag_worst_ns", max(lags) * 1e9)
 
 
 # ------------------------------------------------------------------
-# trip and tempco: decision point of DC sweeps
+# trip and tempco: bisected decision point
 # ------------------------------------------------------------------
-def sweep_trip(path, edge, half):
+# widest last bracket that the decks' bisection may leave
+BRACKET_V = 50e-6
+
+
+def bracket_trip(path, half):
+    """Input at which the comparator output crosses half supply, from the
+    last bracket of a bisection: two points, ascending input, the first
+    untripped and the second tripped."""
     data = read_wrdata(path, ["cmp"])
-    when = crossing(data["time"], data["cmp"], half, edge)
-    if when is None:
-        raise MeasureError(f"{path}: comparator never crosses half supply")
-    return when
+    inputs, outputs = data["time"], data["cmp"]
+    if len(inputs) != 2:
+        raise MeasureError(f"{path}: {len(inputs)} points, a bracket has two")
+    if inputs[1] <= inputs[0]:
+        raise MeasureError(f"{path}: bracket input does not rise")
+    if inputs[1] - inputs[0] > BRACKET_V:
+        raise MeasureError(f"{path}: bracket is {(inputs[1] - inputs[0]) * 1e6:.1f} uV wide")
+    if not outputs[0] < half <= outputs[1]:
+        raise MeasureError(f"{path}: bracket does not straddle half supply on a rising output")
+    return crossing(inputs, outputs, half, "rise")
 
 
 def post_trip(folder):
@@ -114,17 +140,14 @@ def post_trip(folder):
     for name, sel, threshold in case_lines(folder, "trip_case", 3):
         if sel not in ranges:
             raise MeasureError(f"trip: case {name} has selector {sel!r}")
-        up = sweep_trip(os.path.join(folder, f"trip_{name}_up.txt"), "rise", half)
-        down = sweep_trip(os.path.join(folder, f"trip_{name}_down.txt"), "fall", half)
-        errors = [(up - float(threshold)) * 1e3, (down - float(threshold)) * 1e3]
-        figure(f"{name}_hysteresis_mv", (up - down) * 1e3)
-        figure(f"{name}_mv", worst(errors))
-        ranges[sel].append(worst(errors))
+        trip = bracket_trip(os.path.join(folder, f"trip_{name}.txt"), half)
+        error = (trip - float(threshold)) * 1e3
+        figure(f"{name}_mv", error)
+        ranges[sel].append(error)
     for sel, label in (("0", "rail"), ("1", "gnd")):
         if not ranges[sel]:
             raise MeasureError(f"trip: no {label} thresholds were run")
         figure(f"{label}_worst_mv", worst(ranges[sel]))
-
 
 
 def post_tempco(folder):
@@ -132,7 +155,7 @@ def post_tempco(folder):
     trips = {}
     for name, celsius, threshold in case_lines(folder, "tempco_case", 3):
         path = os.path.join(folder, f"tempco_{name}_{celsius}.txt")
-        trips[(name, int(celsius))] = sweep_trip(path, "rise", half)
+        trips[(name, int(celsius))] = bracket_trip(path, half)
     drifts = []
     names = sorted({name for name, _ in trips})
     for name in names:

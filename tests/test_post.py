@@ -51,7 +51,26 @@ def test_pulse_known_answers(monkeypatch, capsys, tmp_path):
     assert values["gnd_0v25_over_300ns_delay_ns"] == pytest.approx(50.0, abs=0.01)
     assert values["gnd_0v25_over_100ns_delay_ns"] == pytest.approx(60.0, abs=0.01)
     assert values["gnd_0v25_over_300ns_lag_ns"] == pytest.approx(15.0, abs=0.01)
-    assert values["rail_1v55_under_trip_mv"] == pytest.approx(0.0)
+    assert values["rail_1v55_under_trip_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert values["delay_worst_ns"] == pytest.approx(96.379, abs=0.01)
+    assert values["lag_worst_ns"] == pytest.approx(21.379, abs=0.01)
+
+
+def test_pulse_worst_in_both_orders(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "pulse_run")
+    lines = (folder / "run.log").read_text().splitlines()
+    (folder / "run.log").write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    code, values = run(monkeypatch, capsys, "pulse", str(folder))
+    assert code == 0
+    assert values["delay_worst_ns"] == pytest.approx(96.379, abs=0.01)
+    assert values["lag_worst_ns"] == pytest.approx(21.379, abs=0.01)
+
+
+def test_pulse_missing_bracket_fails(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "pulse_run")
+    os.remove(folder / "pulse_rail_1v55_under_trip.txt")
+    code, _ = run(monkeypatch, capsys, "pulse", str(folder))
+    assert code == 1
 
 
 def test_pulse_swapped_edge_is_refused(monkeypatch, capsys, tmp_path):
@@ -85,16 +104,49 @@ def test_pulse_without_cases_fails(monkeypatch, capsys, tmp_path):
 # ------------------------------------------------------------------
 # trip and tempco
 # ------------------------------------------------------------------
-def test_trip_worst_direction_with_sign(monkeypatch, capsys, tmp_path):
+def test_trip_known_answers_and_worst_in_both_orders(monkeypatch, capsys, tmp_path):
     code, values = run(monkeypatch, capsys, "trip", str(case_folder(tmp_path, "trip_run")))
     assert code == 0
-    # down sweep is worse and negative in one case, up sweep in the other
-    assert values["rail_1v55_mv"] == pytest.approx(-8.0, abs=0.01)
-    assert values["gnd_0v25_mv"] == pytest.approx(12.0, abs=0.01)
-    assert values["rail_1v55_hysteresis_mv"] == pytest.approx(13.0, abs=0.01)
-    # range worst: the later rail case wins, the earlier ground case loses
-    assert values["rail_worst_mv"] == pytest.approx(10.0, abs=0.01)
-    assert values["gnd_worst_mv"] == pytest.approx(-14.0, abs=0.01)
+    assert values["rail_1v55_mv"] == pytest.approx(5.0, abs=0.001)
+    assert values["rail_1v95_mv"] == pytest.approx(-10.0, abs=0.001)
+    assert values["gnd_0v25_mv"] == pytest.approx(12.0, abs=0.001)
+    assert values["gnd_m0v15_mv"] == pytest.approx(-9.0, abs=0.001)
+    # range worst: the later rail case wins, the earlier ground case does
+    assert values["rail_worst_mv"] == pytest.approx(-10.0, abs=0.001)
+    assert values["gnd_worst_mv"] == pytest.approx(12.0, abs=0.001)
+
+
+def rewrite(path, points):
+    path.write_text("".join(f"{value:.12e} {output:.9e}\n" for value, output in points))
+
+
+def test_trip_falling_bracket_is_refused(monkeypatch, capsys, tmp_path):
+    # tripped point first: a comparator wired with its inputs swapped
+    folder = case_folder(tmp_path, "trip_run")
+    rewrite(folder / "trip_rail_1v55.txt", [(1.554996, 1.0), (1.555004, 0.8)])
+    code, _ = run(monkeypatch, capsys, "trip", str(folder))
+    assert code == 1
+
+
+def test_trip_wide_bracket_is_refused(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "trip_run")
+    rewrite(folder / "trip_gnd_0v25.txt", [(0.2615, 0.8), (0.2625, 1.0)])
+    code, _ = run(monkeypatch, capsys, "trip", str(folder))
+    assert code == 1
+
+
+def test_trip_bracket_of_three_points_is_refused(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "trip_run")
+    rewrite(folder / "trip_gnd_0v25.txt", [(0.261996, 0.8), (0.262, 0.9), (0.262004, 1.0)])
+    code, _ = run(monkeypatch, capsys, "trip", str(folder))
+    assert code == 1
+
+
+def test_trip_missing_bracket_fails(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "trip_run")
+    os.remove(folder / "trip_rail_1v95.txt")
+    code, _ = run(monkeypatch, capsys, "trip", str(folder))
+    assert code == 1
 
 
 def test_tempco_worst_drift_in_both_orders(monkeypatch, capsys, tmp_path):

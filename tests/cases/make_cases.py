@@ -35,45 +35,45 @@ def log(path, lines):
 
 
 # ------------------------------------------------------------------
-# pulse: rail falls through 1.55 V at 4.008621 us, FLAG at 4.105 us,
-# INS crosses INR at 4.030 us; the 100 ns excursion is missed
+# pulse: rail falls through 1.55 V at 1.508621 us, FLAG at 1.605 us,
+# INS crosses INR at 1.530 us; the 100 ns excursion is missed
 # ------------------------------------------------------------------
 def pulse():
     folder = os.path.join(HERE, "pulse_run")
-    pin = [(0, 1.8), (4.0 * U, 1.8), (4.01 * U, 1.51), (4.30 * U, 1.51), (4.31 * U, 1.8),
-           (10.0 * U, 1.8), (10.01 * U, 1.51), (10.10 * U, 1.51), (10.11 * U, 1.8), (11.5 * U, 1.8)]
-    ins = [(0, 0.72), (4.02 * U, 0.72), (4.04 * U, 0.68), (4.31 * U, 0.68), (4.33 * U, 0.72),
-           (10.02 * U, 0.72), (10.04 * U, 0.68), (10.11 * U, 0.68), (10.13 * U, 0.72), (11.5 * U, 0.72)]
-    inr = [(0, 0.70), (11.5 * U, 0.70)]
-    flag = [(0, 0.0), (4.10 * U, 0.0), (4.11 * U, 1.8), (6.0 * U, 1.8), (6.01 * U, 0.0), (11.5 * U, 0.0)]
+    pin = [(0, 1.8), (1.5 * U, 1.8), (1.51 * U, 1.51), (1.80 * U, 1.51), (1.81 * U, 1.8),
+           (4.0 * U, 1.8), (4.01 * U, 1.51), (4.10 * U, 1.51), (4.11 * U, 1.8), (5.0 * U, 1.8)]
+    ins = [(0, 0.72), (1.52 * U, 0.72), (1.54 * U, 0.68), (1.81 * U, 0.68), (1.83 * U, 0.72),
+           (4.02 * U, 0.72), (4.04 * U, 0.68), (4.11 * U, 0.68), (4.13 * U, 0.72), (5.0 * U, 0.72)]
+    inr = [(0, 0.70), (5.0 * U, 0.70)]
+    flag = [(0, 0.0), (1.60 * U, 0.0), (1.61 * U, 1.8), (2.6 * U, 1.8), (2.61 * U, 0.0), (5.0 * U, 0.0)]
     write(os.path.join(folder, "pulse_rail_1v55_under.txt"), [pin, ins, inr, flag])
 
-    # ground rises through 0.25 V at 4.005 us, FLAG at 4.055 us and at 10.065 us
-    pin = [(0, 0.0), (4.0 * U, 0.0), (4.01 * U, 0.5), (4.30 * U, 0.5), (4.31 * U, 0.0),
-           (10.0 * U, 0.0), (10.01 * U, 0.5), (10.10 * U, 0.5), (10.11 * U, 0.0), (11.5 * U, 0.0)]
-    ins = [(0, 0.40), (4.01 * U, 0.40), (4.03 * U, 0.60), (4.31 * U, 0.60), (4.33 * U, 0.40),
-           (10.01 * U, 0.40), (10.03 * U, 0.60), (10.11 * U, 0.60), (10.13 * U, 0.40), (11.5 * U, 0.40)]
-    inr = [(0, 0.50), (11.5 * U, 0.50)]
-    flag = [(0, 0.0), (4.05 * U, 0.0), (4.06 * U, 1.8), (6.0 * U, 1.8), (6.01 * U, 0.0),
-            (10.06 * U, 0.0), (10.07 * U, 1.8), (11.5 * U, 1.8)]
+    # ground rises through 0.25 V at 1.505 us, FLAG at 1.555 us and at 4.065 us
+    pin = [(0, 0.0), (1.5 * U, 0.0), (1.51 * U, 0.5), (1.80 * U, 0.5), (1.81 * U, 0.0),
+           (4.0 * U, 0.0), (4.01 * U, 0.5), (4.10 * U, 0.5), (4.11 * U, 0.0), (5.0 * U, 0.0)]
+    ins = [(0, 0.40), (1.51 * U, 0.40), (1.53 * U, 0.60), (1.81 * U, 0.60), (1.83 * U, 0.40),
+           (4.01 * U, 0.40), (4.03 * U, 0.60), (4.11 * U, 0.60), (4.13 * U, 0.40), (5.0 * U, 0.40)]
+    inr = [(0, 0.50), (5.0 * U, 0.50)]
+    flag = [(0, 0.0), (1.55 * U, 0.0), (1.56 * U, 1.8), (2.6 * U, 1.8), (2.61 * U, 0.0),
+            (4.06 * U, 0.0), (4.07 * U, 1.8), (5.0 * U, 1.8)]
     write(os.path.join(folder, "pulse_gnd_0v25_over.txt"), [pin, ins, inr, flag])
+    write_sweep(os.path.join(folder, "pulse_rail_1v55_under_trip.txt"), bracket(1.55))
+    write_sweep(os.path.join(folder, "pulse_gnd_0v25_over_trip.txt"), bracket(0.25))
     log(os.path.join(folder, "run_log.txt"), [
-        "pulse_case rail_1v55_under 0 0 fall 1.55 1.55",
-        "pulse_case gnd_0v25_over 1 1 rise 0.25 0.25",
+        "pulse_case rail_1v55_under 0 0 fall 1.55",
+        "pulse_case gnd_0v25_over 1 1 rise 0.25",
     ])
 
 
 # ------------------------------------------------------------------
-# trip: rail_1v55 trips at +5 mV up and -8 mV down, rail_1v95 at
-# +10 and -3 mV; gnd_0v25 at +12 and +3 mV, gnd_m0v15 at +2 and -14 mV
+# trip: rail_1v55 trips at +5 mV and rail_1v95 at -10 mV (the later
+# case is the worse), gnd_0v25 at +12 mV and gnd_m0v15 at -9 mV (the
+# earlier case is the worse)
 # ------------------------------------------------------------------
-def sweep(trip, rising):
-    """Comparator output of a 6 mV sweep that crosses half supply at trip,
-    in the order the sweep ran (a downward sweep's scale falls)."""
-    points = [(trip - 0.003, 0.0), (trip - 0.0005, 0.0), (trip + 0.0005, 1.8), (trip + 0.003, 1.8)]
-    if rising:
-        return points
-    return list(reversed(points))
+def bracket(trip):
+    """Last bracket of a bisection: 8 uV wide, crossing half of 1.8 V
+    exactly at trip, untripped point first."""
+    return [(trip - 4e-6, 0.8), (trip + 4e-6, 1.0)]
 
 
 def write_sweep(path, points):
@@ -81,19 +81,14 @@ def write_sweep(path, points):
     with open(path, "w") as handle:
         handle.write(BANNER)
         for value, output in points:
-            handle.write(f"{value:.9e} {output:.9e}\n")
+            handle.write(f"{value:.12e} {output:.9e}\n")
 
 
 def trip():
     folder = os.path.join(HERE, "trip_run")
-    write_sweep(os.path.join(folder, "trip_rail_1v55_up.txt"), sweep(1.555, True))
-    write_sweep(os.path.join(folder, "trip_rail_1v55_down.txt"), sweep(1.542, False))
-    write_sweep(os.path.join(folder, "trip_gnd_0v25_up.txt"), sweep(0.262, True))
-    write_sweep(os.path.join(folder, "trip_gnd_0v25_down.txt"), sweep(0.253, False))
-    write_sweep(os.path.join(folder, "trip_rail_1v95_up.txt"), sweep(1.960, True))
-    write_sweep(os.path.join(folder, "trip_rail_1v95_down.txt"), sweep(1.947, False))
-    write_sweep(os.path.join(folder, "trip_gnd_m0v15_up.txt"), sweep(-0.148, True))
-    write_sweep(os.path.join(folder, "trip_gnd_m0v15_down.txt"), sweep(-0.164, False))
+    for name, level in (("rail_1v55", 1.555), ("rail_1v95", 1.940),
+                        ("gnd_0v25", 0.262), ("gnd_m0v15", -0.159)):
+        write_sweep(os.path.join(folder, f"trip_{name}.txt"), bracket(level))
     log(os.path.join(folder, "run_log.txt"), ["trip_case rail_1v55 0 1.55", "trip_case gnd_0v25 1 0.25",
                                           "trip_case rail_1v95 0 1.95", "trip_case gnd_m0v15 1 -0.15"])
 
@@ -108,7 +103,7 @@ def tempco():
     for name, threshold, trips in (("rail_1v55", 1.55, (1.551, 1.550, 1.557)),
                                    ("gnd_0v25", 0.25, (0.241, 0.250, 0.252))):
         for celsius, level in zip((-40, 27, 85), trips):
-            write_sweep(os.path.join(folder, f"tempco_{name}_{celsius}.txt"), sweep(level, True))
+            write_sweep(os.path.join(folder, f"tempco_{name}_{celsius}.txt"), bracket(level))
             lines.append(f"tempco_case {name} {celsius} {threshold}")
     log(os.path.join(folder, "run_log.txt"), lines)
 
