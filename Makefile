@@ -6,7 +6,12 @@ CORNER  := tt_027C_1v80
 PYTHON  := python3
 RUNLOG  := build/signoff/nowsem.sim.function/spec/function/$(CORNER)/run.log
 
-.PHONY: sim test unit signoff deps cases lock clean
+DRAWN     := nowsem_select nowsem_head_logic
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PNG_CELL  := nowsem_head_logic
+KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
+
+.PHONY: sim test unit signoff deps cases lock clean layout layout-png signoff-head
 
 # function bench at the typical corner, with the flags at each checkpoint
 sim:
@@ -24,6 +29,23 @@ signoff:
 
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
+
+# drawn leaf blocks, written into build/layout by their Magic scripts
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -f $@ || { echo "layout: $< did not write $@"; exit 1; }
+
+# picture of one drawn cell, from the GDS that signoff extract writes
+layout-png: layout
+	signoff extract signoff/head.toml $(PNG_CELL)
+	$(KLAYOUT_PY) doc/plots/make_layout_png.py build/extracted/$(PNG_CELL).gds doc/plots/layout_$(PNG_CELL).png
+
+# DRC, LVS and block rows of the drawn cells
+signoff-head: layout
+	signoff run signoff/head.toml
 
 # regenerates the synthetic post-processing cases in tests/cases
 cases:
