@@ -99,9 +99,12 @@ On a fresh machine two commands do the whole set-up:
 |---|---|
 | `make sim` | runs the function bench at the typical corner and prints which heads latched at each checkpoint |
 | `make test` | installs pytest if it is missing, runs the measurement tests, then the whole `signoff run signoff/nowsem.toml` |
+| `make layout` | runs the Magic scripts in layout/ and writes the drawn cells into build/layout |
+| `make signoff-head` | draws the cells, then runs the whole `signoff run signoff/head.toml` (DRC, LVS and the block rows on the extracted netlists) |
+| `make layout-png` | writes a picture of the drawn head logic into doc/plots from the GDS that `signoff extract` writes |
 
 `.ci/run` installs what it uses, prints `signoff/pending` and calls
-`make test`. The locked limits are kept as an equal copy in
+`make test`, then `make signoff-head`. The locked limits are kept as an equal copy in
 `signoff/nowsem.limits.toml` and are never edited here (`make lock`
 refreshes the copy).
 
@@ -125,13 +128,19 @@ share the 8 cores, so spans overlap).
 | function | 3 | 3.3 | 1.4 |
 | pytest (tests/) | 1 | under 0.1 | under 0.1 |
 
+The drawn blocks are judged apart in `signoff/head.toml`. Its whole run
+took 2 minutes on one core in the work tree: about 3 s for each of the
+four select_ron runs, about 22 s for each of the four logic_delay runs,
+and about 15 s for DRC, LVS, extraction and the planted layout fault.
+
 ## 4. Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits/ | one subcircuit a block, sizes explained beside the devices |
+| layout/ | Magic Tcl scripts that draw the leaf blocks from the kit's device generators |
 | benches/ | plain ngspice decks, one a bench, and their shared fixtures |
 | nowsem_meas/ | trip point, delay, settling and worst-case extraction used by the benches |
-| tests/ | pytest tests of nowsem_meas, synthetic cases in tests/cases |
+| tests/ | pytest tests of nowsem_meas, synthetic cases in tests/cases, planted faults in tests/faults |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | design review table and design notes |
