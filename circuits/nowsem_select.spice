@@ -7,16 +7,14 @@ xinvp   SELB     SEL      VDDA     VDDA  sky130_fd_pr__pfet_01v8      w=0.42 l=0
 xinvn   SELB     SEL      VSSA     VSSA  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, as the pull-up
 
 * INS, rail at SEL = 0, ground at SEL = 1
-* The pmos stops at twice the minimum width. Wider switches cut the
-* follower lag a little more but lost margin to VDDA steps.
-xrsn    INS      SELB     RS       VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shortest lvt model, carries the window's lower end
-xrsp    INS      SEL      RS       VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 2x width, short L, carries the upper end at ss cold
-xgsn    INS      SEL      GS       VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xgsp    INS      SELB     GS       VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrsn    INS      SELB     RS       VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, 82 kohm worst at ss cold
+xrsp    INS      SEL      RS       VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, carries the window's upper end
+xgsn    INS      SEL      GS       VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xgsp    INS      SELB     GS       VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * INR, rail at SEL = 0, ground at SEL = 1
-xrrn    INR      SELB     RR       VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ same gates as INS to balance the loads
-xrrp    INR      SEL      RR       VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xgrn    INR      SEL      GR       VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xgrp    INR      SELB     GR       VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrrn    INR      SELB     RR       VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ same gates as INS to balance the loads
+xrrp    INR      SEL      RR       VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xgrn    INR      SEL      GR       VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xgrp    INR      SELB     GR       VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 .ends
