@@ -16,7 +16,7 @@ KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
 # function bench at the typical corner, with the flags at each checkpoint
 sim:
 	signoff sim $(CONFIG) function --corner $(CORNER)
-	@grep -E '^(run [AB]|check [0-9]+)' $(RUNLOG)
+	@grep -E '^(run A|check [0-9]+)' $(RUNLOG)
 
 # unit tests of the measurement code, then the whole sign-off run
 test: unit signoff

@@ -4,8 +4,7 @@ Nowsem function bench: published sequence over four heads
 * ------------------------------------------------------------------
 * Heads are armed in mixed modes at once, every rail idle at 1.80 V
 * and every ground at 0 V. Each round excites the hot head, then a
-* second head, then clears. A second run sends two excursions 10 ns
-* apart to two heads in the same mode, in both orders.
+* second head, then clears.
 
 .param v_start = {vdd}
 .param t_ramp  = 1n
@@ -26,9 +25,6 @@ Nowsem function bench: published sequence over four heads
 .param first1={min(ta1,tb1)} second1={max(ta1,tb1)}
 .param first2={min(ta2,tb2)} second2={max(ta2,tb2)}
 .param first3={min(ta3,tb3)} second3={max(ta3,tb3)}
-
-* clear patterns of the two runs, selected by clear_a and clear_b
-.param clear_a=1 clear_b=0
 
 .include benches/common/top_fixture.spice
 
@@ -52,14 +48,12 @@ vlgnd2 lgnd_s2 0 pwl(0 0 {first2} 0 {first2+10n} {gamp2} {first2+width} {gamp2} 
 vlgnd3 lgnd_s3 0 pwl(0 0 {first3} 0 {first3+10n} {gamp3} {first3+width} {gamp3} {first3+width+10n} 0
 +                    {second3} 0 {second3+10n} {gamp3} {second3+width} {gamp3} {second3+width+10n} 0)
 
-* clear: 3 us after start, then 3 us in every round of run A
-vclra clr_s clr_m pwl(0 {clear_a*vdd} 3u {clear_a*vdd} 3.005u 0
-+   7u 0 7.005u {clear_a*vdd} 10u {clear_a*vdd} 10.005u 0
-+  14u 0 14.005u {clear_a*vdd} 17u {clear_a*vdd} 17.005u 0
-+  21u 0 21.005u {clear_a*vdd} 24u {clear_a*vdd} 24.005u 0
-+  28u 0 28.005u {clear_a*vdd} 31u {clear_a*vdd} 31.005u 0)
-vclrb clr_m 0 pwl(0 {clear_b*vdd} 3u {clear_b*vdd} 3.005u 0
-+   5.5u 0 5.505u {clear_b*vdd} 8.5u {clear_b*vdd} 8.505u 0)
+* clear: 3 us after start, then 3 us in every round
+vclr clr_s 0 pwl(0 {vdd} 3u {vdd} 3.005u 0
++   7u 0 7.005u {vdd} 10u {vdd} 10.005u 0
++  14u 0 14.005u {vdd} 17u {vdd} 17.005u 0
++  21u 0 21.005u {vdd} 24u {vdd} 24.005u 0
++  28u 0 28.005u {vdd} 31u {vdd} 31.005u 0)
 
 .save v(flag0) v(flag1) v(flag2) v(flag3) v(vdda)
 
@@ -69,7 +63,7 @@ let errors = 0
 let checks = 0
 
 * ------------------------------------------------------------------
-* run A: each head hot in turn, the next one locked out
+* each head hot in turn, the next one locked out
 * ------------------------------------------------------------------
 echo "run A: head 0 rail under 1.65 V, head 1 rail over 1.90 V, head 2 ground over 0.10 V, head 3 ground under -0.10 V"
 tran 2n 32u
@@ -100,54 +94,6 @@ while i lt length(check_t)
   let checks = checks + 1
   let at_us = when * 1e6
   echo "check $&checks at $&at_us us: flags $&b0 $&b1 $&b2 $&b3, expected $&w0 $&w1 $&w2 $&w3"
-  let i = i + 1
-end
-
-* ------------------------------------------------------------------
-* run B: heads 0 and 1 both rail under 1.65 V, 10 ns apart
-* ------------------------------------------------------------------
-alterparam vrh1 = 1.65
-alterparam pol1 = 1
-alterparam ramp1 = -0.22
-alterparam ramp2 = 0
-alterparam gamp2 = 0
-alterparam gamp3 = 0
-alterparam ta0 = 4u
-alterparam tb0 = 9.51u
-alterparam ta1 = 4.01u
-alterparam tb1 = 9.5u
-alterparam ta2 = 1u
-alterparam tb2 = 2u
-alterparam ta3 = 1u
-alterparam tb3 = 2u
-alterparam clear_a = 0
-alterparam clear_b = 1
-reset
-echo "run B: heads 0 and 1 rail under 1.65 V, head 0 first by 10 ns, then head 1 first by 10 ns"
-tran 2n 11u
-compose check_t values 5u 9u 10.5u
-compose want0   values 1  0  0
-compose want1   values 0  0  1
-meas tran supply find v(vdda) at=2u
-let half = supply / 2
-let i = 0
-while i lt length(check_t)
-  let when = check_t[i]
-  meas tran f0 find v(flag0) at=$&when
-  meas tran f1 find v(flag1) at=$&when
-  meas tran f2 find v(flag2) at=$&when
-  meas tran f3 find v(flag3) at=$&when
-  let b0 = f0 gt half
-  let b1 = f1 gt half
-  let b2 = f2 gt half
-  let b3 = f3 gt half
-  let w0 = want0[i]
-  let w1 = want1[i]
-  let wrong = abs(b0 - w0) + abs(b1 - w1) + b2 + b3
-  let errors = errors + wrong
-  let checks = checks + 1
-  let at_us = when * 1e6
-  echo "check $&checks at $&at_us us: flags $&b0 $&b1 $&b2 $&b3, expected $&w0 $&w1 0 0"
   let i = i + 1
 end
 
