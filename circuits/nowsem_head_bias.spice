@@ -16,8 +16,7 @@ xnp     PBIAS    NFOLLOW  VSSA     VSSA  sky130_fd_pr__nfet_01v8      w=0.5  l=8
 * follower pair switches
 * The unselected pair is cut at its sinks' or sources' common node, not
 * at the gate lines. Both lines then hold their level through a SEL
-* change and couple to their own rail only, so a VDDA step moves no
-* follower current.
+* change, and no kick capacitor couples a VDDA step into them.
 xrs     NSINK    SELB     VSSA     VSSA  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ wide, drop below 1 mV at 1.75 uA
 xgs     PSOURCE  SELB     VDDA     VDDA  sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ wide, drop under 1.5 mV at 1.75 uA
 .ends
