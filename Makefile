@@ -11,7 +11,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PNG_CELL  := nowsem_head_logic
 KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test unit signoff deps cases lock clean layout layout-png signoff-head
+.PHONY: sim test unit signoff deps cases lock clean layout layout-png signoff-head crossings
 
 # function bench at the typical corner, with the flags at each checkpoint
 sim:
@@ -46,6 +46,12 @@ layout-png: layout
 # DRC, LVS and block rows of the drawn cells
 signoff-head: layout
 	signoff run signoff/head.toml
+
+# shortest benches at the corner crossings, outside CI; the table of
+# rows is left in build/signoff/crossings/spec/table.md, failures too
+crossings:
+	-signoff run crossings/crossings.toml
+	@cat build/signoff/crossings/spec/table.md
 
 # regenerates the synthetic post-processing cases in tests/cases
 cases:

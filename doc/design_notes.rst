@@ -211,9 +211,41 @@ Static trip point read late by a ramp
 Slow DC search of the whole top level
   Each DC point of the four-head top level took about 0.1 s, so a search
   of 270 points took about 36 s a case (one case run alone, tt). The
-  searches now use 5 mV, 0.5 mV and 50 uV steps (80 points), and the
-  trip bench 120 points a threshold. CI still takes about 38 to 40
-  minutes, over its 30 minute aim.
+  searches were cut to 5 mV, 0.5 mV and 50 uV steps (80 points), and the
+  trip bench to 120 points a threshold, and CI still took about 38 to 40
+  minutes. The bisection below replaced them.
+
+DC sweeps solve every point from scratch
+  signoff runs ngspice in HSPICE compatibility, in which every point of
+  a dc sweep starts a full operating-point solution with gmin stepping.
+  On one head with the bias core this cost about 220 Newton iterations
+  a point, against about 21 with ngspice's own behaviour (scratch decks
+  at ff 85 C 1.62 V, counted with rusage). Removing the comparator from
+  the head brought it to about 12, so its weak-inversion nodes set the
+  cost. The stepped searches therefore neither followed the
+  comparator's state from point to point nor saved time, and the up
+  and down trip points that the trip bench printed as hysteresis came
+  from the same fresh solutions, so they could only read zero. The
+  trip, tempco and pulse benches now bisect the operating point between
+  two points 100 mV either side of the threshold (17 operating points a
+  trip point, a last bracket of at most 10 uV, because alter writes the
+  source value with six significant digits). At ff 85 C 1.62 V the trip
+  bench took 25 s of CPU against 89 s, and tempco 23 s against 77 s,
+  with the same figures within 2 uV (one nominal run each, schematic).
+  Hysteresis of the comparator cannot be seen by any static search here
+  and is measured in a transient.
+
+Pulse bench time step and schedule
+  The transient of the whole top level took about 30 s a case at
+  ff 85 C 1.62 V, most of the pulse bench's time. A coarser time step
+  read the ground 0.25 V overshoot's delay short: 174.4 ns with a 1 ns
+  step, 170.8 ns with 4 ns and 166.9 ns with 10 ns (scratch decks,
+  schematic). The bench keeps the 1 ns step and runs 5 us instead of
+  11.5 us (clear until 1 us, the 300 ns excursion at 1.5 us, a clear
+  from 2.6 to 3.6 us, the 100 ns excursion at 4 us). The shortened
+  bench gave a worst 300 ns delay of 245.5 ns at ss -40 C 1.62 V and a
+  worst follower lag of 144.6 ns, as the full sign-off run had before
+  (one run each, schematic, first circuit).
 
 Time step collapse at clear edges
   The function bench's second run stopped with "timestep too small" on
