@@ -26,17 +26,17 @@ rsel  sel_s sel 1k
 * ------------------------------------------------------------------
 * shifted pairs, follower output resistance estimates
 * ------------------------------------------------------------------
-* Signal followers run at 0.8 uA and replicas at 0.2 uA, about 40 and
-* 160 kohm in weak inversion. The ground pair idles 0.3 V from the rail
+* Signal followers run at 1.4 uA and replicas at 0.35 uA, about 23 and
+* 92 kohm in weak inversion. The ground pair idles 0.3 V from the rail
 * pair so that the transient has a step to settle.
 vrs   rs_s  0 {lev}
 vrr   rr_s  0 {lev}
 vgs   gs_s  0 {lev-0.3}
 vgr   gr_s  0 {lev-0.3}
-rrs   rs_s  rs  40k
-rrr   rr_s  rr  160k
-rgs   gs_s  gs  40k
-rgr   gr_s  gr  160k
+rrs   rs_s  rs  23k
+rrr   rr_s  rr  92k
+rgs   gs_s  gs  23k
+rgr   gr_s  gr  92k
 
 * ------------------------------------------------------------------
 * selector, comparator gates and small-signal test currents

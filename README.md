@@ -128,10 +128,12 @@ share the 8 cores, so spans overlap).
 | function | 3 | 3.3 | 1.4 |
 | pytest (tests/) | 1 | under 0.1 | under 0.1 |
 
-The drawn blocks are judged apart in `signoff/head.toml`. Its whole run
-took 2 minutes on one core in the work tree: about 3 s for each of the
-four select_ron runs, about 22 s for each of the four logic_delay runs,
-and about 15 s for DRC, LVS, extraction and the planted layout fault.
+The drawn blocks (selector, head logic, both shifters and the head bias)
+are judged apart in `signoff/head.toml`. Its whole run, with `make layout`
+before it, took 1.4 minutes on two cores in the work tree: 2 to 4 s for
+each of the four runs of select_ron, shift_rail, shift_ground and
+head_bias, 20 to 24 s for each logic_delay run, and about 20 s for DRC,
+LVS, extraction and the planted layout fault.
 
 ## 4. Layout of the repository
 
