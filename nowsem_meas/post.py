@@ -80,12 +80,14 @@ def post_pulse(folder):
     missed = {"300ns": 0, "100ns": 0}
     delays = []
     lags = []
+    errors = []
     cases = case_lines(folder, "pulse_case", 5)
     for name, head, sel, edge, threshold in cases:
         data = read_wrdata(os.path.join(folder, f"pulse_{name}.txt"),
                            ["pin", "ins", "inr", "flag"])
         trip = bracket_trip(os.path.join(folder, f"pulse_{name}_trip.txt"), half)
-        figure(f"{name}_trip_mv", (trip - float(threshold)) * 1e3)
+        errors.append((trip - float(threshold)) * 1e3)
+        figure(f"{name}_trip_mv", errors[-1])
         for label, (detected, latency, lag) in pulse_case(data, trip, edge, half).items():
             if not detected:
                 missed[label] += 1
@@ -100,6 +102,7 @@ def post_pulse(folder):
                 if lag is not None:
                     lags.append(lag)
     figure("cases", len(cases))
+    figure("trip_worst_mv", worst(errors))
     figure("missed", missed["300ns"])
     figure("missed_100ns", missed["100ns"])
     if missed["300ns"]:

@@ -45,15 +45,17 @@ def test_pulse_known_answers(monkeypatch, capsys, tmp_path):
     assert values["cases"] == 2
     assert values["missed"] == 0
     assert values["missed_100ns"] == 1
-    assert values["rail_1v55_under_300ns_delay_ns"] == pytest.approx(96.379, abs=0.01)
-    assert values["rail_1v55_under_300ns_lag_ns"] == pytest.approx(21.379, abs=0.01)
+    assert values["rail_1v55_under_300ns_delay_ns"] == pytest.approx(96.310, abs=0.01)
+    assert values["rail_1v55_under_300ns_lag_ns"] == pytest.approx(21.310, abs=0.01)
     assert "rail_1v55_under_100ns_delay_ns" not in values
-    assert values["gnd_0v25_over_300ns_delay_ns"] == pytest.approx(50.0, abs=0.01)
-    assert values["gnd_0v25_over_100ns_delay_ns"] == pytest.approx(60.0, abs=0.01)
-    assert values["gnd_0v25_over_300ns_lag_ns"] == pytest.approx(15.0, abs=0.01)
-    assert values["rail_1v55_under_trip_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert values["delay_worst_ns"] == pytest.approx(96.379, abs=0.01)
-    assert values["lag_worst_ns"] == pytest.approx(21.379, abs=0.01)
+    assert values["gnd_0v25_over_300ns_delay_ns"] == pytest.approx(49.98, abs=0.01)
+    assert values["gnd_0v25_over_100ns_delay_ns"] == pytest.approx(59.98, abs=0.01)
+    assert values["gnd_0v25_over_300ns_lag_ns"] == pytest.approx(14.98, abs=0.01)
+    assert values["rail_1v55_under_trip_mv"] == pytest.approx(-2.0, abs=0.001)
+    assert values["gnd_0v25_over_trip_mv"] == pytest.approx(1.0, abs=0.001)
+    assert values["trip_worst_mv"] == pytest.approx(-2.0, abs=0.001)
+    assert values["delay_worst_ns"] == pytest.approx(96.310, abs=0.01)
+    assert values["lag_worst_ns"] == pytest.approx(21.310, abs=0.01)
 
 
 def test_pulse_worst_in_both_orders(monkeypatch, capsys, tmp_path):
@@ -62,8 +64,9 @@ def test_pulse_worst_in_both_orders(monkeypatch, capsys, tmp_path):
     (folder / "run.log").write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
     code, values = run(monkeypatch, capsys, "pulse", str(folder))
     assert code == 0
-    assert values["delay_worst_ns"] == pytest.approx(96.379, abs=0.01)
-    assert values["lag_worst_ns"] == pytest.approx(21.379, abs=0.01)
+    assert values["trip_worst_mv"] == pytest.approx(-2.0, abs=0.001)
+    assert values["delay_worst_ns"] == pytest.approx(96.310, abs=0.01)
+    assert values["lag_worst_ns"] == pytest.approx(21.310, abs=0.01)
 
 
 def test_pulse_missing_bracket_fails(monkeypatch, capsys, tmp_path):

@@ -35,8 +35,9 @@ def log(path, lines):
 
 
 # ------------------------------------------------------------------
-# pulse: rail falls through 1.55 V at 1.508621 us, FLAG at 1.605 us,
-# INS crosses INR at 1.530 us; the 100 ns excursion is missed
+# pulse: the rail trips 2 mV low and falls through 1.548 V at
+# 1.5086897 us, FLAG at 1.605 us, INS crosses INR at 1.530 us; the
+# 100 ns excursion is missed
 # ------------------------------------------------------------------
 def pulse():
     folder = os.path.join(HERE, "pulse_run")
@@ -48,7 +49,8 @@ def pulse():
     flag = [(0, 0.0), (1.60 * U, 0.0), (1.61 * U, 1.8), (2.6 * U, 1.8), (2.61 * U, 0.0), (5.0 * U, 0.0)]
     write(os.path.join(folder, "pulse_rail_1v55_under.txt"), [pin, ins, inr, flag])
 
-    # ground rises through 0.25 V at 1.505 us, FLAG at 1.555 us and at 4.065 us
+    # ground trips 1 mV high and rises through 0.251 V at 1.50502 us,
+    # FLAG at 1.555 us and at 4.065 us
     pin = [(0, 0.0), (1.5 * U, 0.0), (1.51 * U, 0.5), (1.80 * U, 0.5), (1.81 * U, 0.0),
            (4.0 * U, 0.0), (4.01 * U, 0.5), (4.10 * U, 0.5), (4.11 * U, 0.0), (5.0 * U, 0.0)]
     ins = [(0, 0.40), (1.51 * U, 0.40), (1.53 * U, 0.60), (1.81 * U, 0.60), (1.83 * U, 0.40),
@@ -57,8 +59,8 @@ def pulse():
     flag = [(0, 0.0), (1.55 * U, 0.0), (1.56 * U, 1.8), (2.6 * U, 1.8), (2.61 * U, 0.0),
             (4.06 * U, 0.0), (4.07 * U, 1.8), (5.0 * U, 1.8)]
     write(os.path.join(folder, "pulse_gnd_0v25_over.txt"), [pin, ins, inr, flag])
-    write_sweep(os.path.join(folder, "pulse_rail_1v55_under_trip.txt"), bracket(1.55))
-    write_sweep(os.path.join(folder, "pulse_gnd_0v25_over_trip.txt"), bracket(0.25))
+    write_sweep(os.path.join(folder, "pulse_rail_1v55_under_trip.txt"), bracket(1.548))
+    write_sweep(os.path.join(folder, "pulse_gnd_0v25_over_trip.txt"), bracket(0.251))
     log(os.path.join(folder, "run_log.txt"), [
         "pulse_case rail_1v55_under 0 0 fall 1.55",
         "pulse_case gnd_0v25_over 1 1 rise 0.25",
