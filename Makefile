@@ -19,7 +19,7 @@ sim:
 	@grep -E '^(run A|check [0-9]+)' $(RUNLOG)
 
 # unit tests of the measurement code, then the whole sign-off run
-test: unit signoff
+test: unit layout signoff signoff-head
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
