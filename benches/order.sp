@@ -39,7 +39,7 @@ vlgnd3 lgnd_s3 0 0
 * clear until 3 us, and again from 5.5 to 8.5 us
 vclr clr_s 0 pwl(0 {vdd} 3u {vdd} 3.005u 0 5.5u 0 5.505u {vdd} 8.5u {vdd} 8.505u 0)
 
-.save v(flag0) v(flag1) v(flag2) v(flag3) v(vdda)
+.save v(flag0) v(flag1) v(flag2) v(flag3) v(vdda) v(xdut.xhead0.cmp) v(xdut.xhead1.cmp)
 
 .control
 set num_threads=1
@@ -72,6 +72,41 @@ while i lt length(check_t)
   echo "check $&checks at $&at_us us: flags $&b0 $&b1 $&b2 $&b3, expected $&w0 $&w1 0 0"
   let i = i + 1
 end
+
+* ------------------------------------------------------------------
+* comparator lead of the first head in each order
+* ------------------------------------------------------------------
+* CMP falls on both heads, because the lockout gates only the latch.
+* A failed measure keeps its old value, so each is preset to a value
+* that no crossing can give and checked.
+let cross0 = -1
+let cross1 = -1
+meas tran cross0 when v(xdut.xhead0.cmp)=$&half fall=1 from=4u to=5.5u
+meas tran cross1 when v(xdut.xhead1.cmp)=$&half fall=1 from=4u to=5.5u
+if cross0 lt 0
+  echo "order: head 0 comparator did not fall in the first order"
+  quit 1
+end
+if cross1 lt 0
+  echo "order: head 1 comparator did not fall in the first order"
+  quit 1
+end
+let lead_first = (cross1 - cross0) * 1e9
+let cross0 = -1
+let cross1 = -1
+meas tran cross0 when v(xdut.xhead0.cmp)=$&half fall=1 from=9.4u to=11u
+meas tran cross1 when v(xdut.xhead1.cmp)=$&half fall=1 from=9.4u to=11u
+if cross0 lt 0
+  echo "order: head 0 comparator did not fall in the second order"
+  quit 1
+end
+if cross1 lt 0
+  echo "order: head 1 comparator did not fall in the second order"
+  quit 1
+end
+let lead_second = (cross0 - cross1) * 1e9
+echo "lead_first_ns = $&lead_first"
+echo "lead_second_ns = $&lead_second"
 echo "errors = $&errors"
 echo "checks = $&checks"
 .endc

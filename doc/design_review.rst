@@ -150,19 +150,24 @@ the plan and the change alone, and simulated nothing.
        range is a binding project row. The pulse cases stay at fixed
        thresholds.
      - trip bench rows trip_error_rail_range and trip_error_gnd_range,
-       30 seeds at every corner.
+       30 seeds at every corner. These two rows were replaced by one row
+       a threshold (row 25).
    * - 14
      - A DC search assumes one operating point. Hysteresis above the fine
        window, or a bias core resting in its zero-current state, could
        give no crossing or a plausible but false one.
      - major
-     - The comparator has no positive feedback, and the trip bench prints
-       the up and down trip points (hysteresis) of every threshold. A
-       search that finds no crossing fails the run. The bench also reads
-       the head's bias current at its operating point and fails below
-       0.1 uA.
-     - trip bench (NAME_hysteresis_mv, ibias_ua). A planted fault that
-       removes the start-up is not built yet (faults in signoff/pending).
+     - A bisection whose ends are not on opposite sides fails the run,
+       and so does a last bracket wider than 50 uV. The bench reads the
+       head's bias current at its operating point and fails below
+       0.1 uA. The first circuit's comparator had no positive feedback.
+       The third cut's output latch has some, and its hysteresis is
+       taken from a transient (row 21).
+     - trip bench (ibias_ua). The up and down figures were dropped: in
+       the sign-off tool's HSPICE compatibility every operating point
+       solves from scratch, so no static search can show hysteresis
+       (see row 26 and the design notes). A fault that removes the
+       start-up is not planted.
    * - 15
      - At a 0 V ground threshold the nominal ground is on neither side,
        so a head with a small negative error latches at the clear release
