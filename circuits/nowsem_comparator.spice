@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* nowsem_comparator.spice  --  complementary-input two-stage comparator
+* nowsem_comparator.spice  --  complementary-input folded-cascode comparator
 * ------------------------------------------------------------------
 .subckt nowsem_comparator VDDA VSSA INS INR NBIAS PBIAS CMP
 
@@ -7,56 +7,90 @@
 * Bias
 * ==================================================================
 * reference diodes
-xmnb  NBIAS NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8     w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ weak inversion, tail headroom
-xmpb  PBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmnb  NBIAS NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ weak inversion, tail headroom
+xmpb  PBIAS PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
 
-* nmos tail, 0.4 uA
-xmnt1 sn    NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8     w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ 0.1 V saturation at ss cold
-xmnt2 sn    NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8     w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* nmos tail, 0.3 uA
+xmnt0 sn    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half units, 0.1 V saturation at ss cold
+xmnt1 sn    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmnt2 sn    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* pmos tail, 0.4 uA
-xmpt1 sp    PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58    $ 0.1 V saturation at ss cold
-xmpt2 sp    PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* pmos tail, 0.8 uA
+xmpt0 sp    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ four units, gm against the sink mismatch
+xmpt1 sp    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmpt2 sp    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmpt3 sp    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* fold current reference, 0.1 uA into four units in series
+xmas  vpa   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmar0 vr0   vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58    $ same unit as the fold sources
+xmar1 vr1   vpa   vr0   VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmar2 vr2   vpa   vr1   VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmar3 vpa   vpa   vr2   VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* nmos cascode gate, 0.1 uA
+xmcs  vcn   PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmcr0 vcn   vcn   vcm   VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ strong inversion, sets 0.2 V on the sinks
+xmcr1 vcm   vcn   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ==================================================================
 * Input stage
 * ==================================================================
 * nmos pair
-xmn1  p1    INS   sn   VSSA sky130_fd_pr__nfet_01v8     w=8    l=4 ad=2.32   as=2.32   pd=16.58 ps=16.58   $ regular vt, 32 um2 for offset, load headroom
-xmn2  p2    INR   sn   VSSA sky130_fd_pr__nfet_01v8     w=8    l=4 ad=2.32   as=2.32   pd=16.58 ps=16.58
+xmn1  a1    INS   sn    VSSA  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ 8 um2 regular vt, small gate load
+xmn2  a2    INR   sn    VSSA  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
 
-* The pmos pair well goes to VDDA, not to the common source. The body
-* effect raises its source at low common mode so that the long nmos
-* diodes below it keep the pair saturated down to 0.15 V.
-xmp3  n3    INS   sp   VDDA sky130_fd_pr__pfet_01v8_lvt w=24   l=3 ad=6.96   as=6.96   pd=48.58 ps=48.58   $ 72 um2 for offset, wide for gm
-xmp4  n4    INR   sp   VDDA sky130_fd_pr__pfet_01v8_lvt w=24   l=3 ad=6.96   as=6.96   pd=48.58 ps=48.58
+* pmos pair, well on its common source
+xmp3  b1    INS   sp    sp    sky130_fd_pr__pfet_01v8_lvt w=6    l=4    ad=1.74   as=1.74   pd=12.58 ps=12.58   $ 24 um2 for offset, well bootstraps the gate load
+xmp4  b2    INR   sp    sp    sky130_fd_pr__pfet_01v8_lvt w=6    l=4    ad=1.74   as=1.74   pd=12.58 ps=12.58
 
-* pmos diode loads and summing mirror
-xmd1  p1    p1    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.7  l=6 ad=0.203  as=0.203  pd=1.98  ps=1.98    $ long l, low gm/I for matching
-xms1  n4    p1    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.7  l=6 ad=0.203  as=0.203  pd=1.98  ps=1.98
-xmd2  p2    p2    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.7  l=6 ad=0.203  as=0.203  pd=1.98  ps=1.98
+* ==================================================================
+* Folded cascode summing
+* ==================================================================
+* The fold sources carry about 1.5 times the nmos tail, so the cascode
+* on the idle side never cuts off and the sink mirror stays alive after
+* deep saturation.
+xma1  a1    vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58    $ strong inversion, low gm for matching
+xma2  a2    vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* nmos diode loads and summing mirror
-xmd3  n3    n3    VSSA VSSA sky130_fd_pr__nfet_01v8     w=1    l=6 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ regular vt, long l for matching
-xms3  p2    n3    VSSA VSSA sky130_fd_pr__nfet_01v8     w=1    l=6 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmd4  n4    n4    VSSA VSSA sky130_fd_pr__nfet_01v8     w=1    l=6 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* cascodes
+xmc1  c1    vpa   a1    VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58    $ weak inversion, shares the source gate
+xmc2  c2    vpa   a2    VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmc3  c1    vcn   b1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58    $ small source load on the pmos drains
+xmc4  c2    vcn   b2    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* Keep every diode load at about 0.04 uA so that the idle side does not
-* collapse to a rail. Recovery from deep saturation is then set by the
-* diode time constants rather than by slewing a rail-to-rail swing.
-xbn1  p1    NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8     w=2    l=5 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ one fifth of the reference, area for matching
-xbn2  p2    NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8     w=2    l=5 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xbp3  n3    PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=5 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xbp4  n4    PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=5 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* The sink mirror holds the pmos drains near 0.2 V, so the pmos pair
+* stays saturated down to 0.15 V at ff 85 C 1.62 V.
+xmb1  b1    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=6    ad=0.2436 as=0.2436 pd=2.26  ps=2.26    $ 5 um2, offset against the settling of c1
+xmb2  b2    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=6    ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * ==================================================================
 * Output stage
 * ==================================================================
-* push-pull current comparison
-xmo2  x     p2    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.7  l=6 ad=0.203  as=0.203  pd=1.98  ps=1.98    $ matched to its diode
-xmo4  x     n4    VSSA VSSA sky130_fd_pr__nfet_01v8     w=1    l=6 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* Every gate that can see a slow edge is starved from the bias lines,
+* and y and z form a latch, so a held input leaves CMP at a rail.
 
-* output inverter
-xmio  CMP   x     VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ long l limits crossing current
-xmin  CMP   x     VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* starved inverter, 0.2 uA up and 0.5 uA down
+xmsp  u1    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmip  y     c2    u1    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ regular vt, off with c2 high
+xmin  y     c2    d1    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmsn  d1    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=10   l=2    ad=2.9    as=2.9    pd=20.58 ps=20.58
+
+* keeper, 0.1 uA each way
+xmkp  k1    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ below the net drive of the starved inverter
+xmkq  y     z     k1    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmkm  y     z     k2    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmkn  k2    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* starved inverter, 0.2 uA up and 0.4 uA down
+xmtp  u2    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmjp  z     y     u2    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmjn  z     y     d2    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmtn  d2    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58
+
+* output buffer
+xmwp  w     z     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmwn  w     z     VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmop  CMP   w     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmon  CMP   w     VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 .ends
