@@ -8,7 +8,7 @@
 * ==================================================================
 * reference diodes
 xmnb  NBIAS NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ weak inversion, tail headroom
-xmpb  PBIAS PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmpb  PBIAS PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ weak inversion, tail headroom
 
 * nmos tail, 0.3 uA
 xmnt0 sn    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half units, 0.1 V saturation at ss cold
@@ -22,15 +22,15 @@ xmpt2 sp    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16 
 xmpt3 sp    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * fold current reference, 0.1 uA into four units in series
-xmas  vpa   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmas  vpa   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half a reference unit
 xmar0 vr0   vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58    $ same unit as the fold sources
 xmar1 vr1   vpa   vr0   VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmar2 vr2   vpa   vr1   VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmar3 vpa   vpa   vr2   VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * nmos cascode gate, 0.1 uA
-xmcs  vcn   PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
-xmcr0 vcn   vcn   vcm   VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ strong inversion, sets 0.2 V on the sinks
+xmcs  vcn   PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half a reference unit
+xmcr0 vcn   vcn   vcm   VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ two in series, strong inversion, 0.2 V on the sinks
 xmcr1 vcm   vcn   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ==================================================================
@@ -67,30 +67,32 @@ xmb2  b2    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=6    ad=0.243
 * ==================================================================
 * Output stage
 * ==================================================================
-* Every gate that can see a slow edge is starved from the bias lines,
-* and y and z form a latch, so a held input leaves CMP at a rail.
+* The two inverters after c2 are starved from the bias lines and y and
+* z form a latch. An input held at its trip point therefore leaves y,
+* z and CMP at the rails, and no gate draws more than the starved
+* current while c2 passes the threshold.
 
 * starved inverter, 0.2 uA up and 0.5 uA down
-xmsp  u1    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmsp  u1    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one reference unit
 xmip  y     c2    u1    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ regular vt, off with c2 high
 xmin  y     c2    d1    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmsn  d1    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=10   l=2    ad=2.9    as=2.9    pd=20.58 ps=20.58
+xmsn  d1    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=10   l=2    ad=2.9    as=2.9    pd=20.58 ps=20.58   $ 2.5 units, beats the pull-up and the keeper
 
 * keeper, 0.1 uA each way
-xmkp  k1    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ below the net drive of the starved inverter
-xmkq  y     z     k1    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmkp  k1    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half a unit, below the net pull-down
+xmkq  y     z     k1    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ switch only, xmkp sets the current
 xmkm  y     z     k2    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmkn  k2    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmkn  k2    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ below the pull-up of the starved inverter
 
 * starved inverter, 0.2 uA up and 0.4 uA down
-xmtp  u2    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
-xmjp  z     y     u2    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmtp  u2    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one reference unit
+xmjp  z     y     u2    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ minimum, small load on y
 xmjn  z     y     d2    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmtn  d2    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58
+xmtn  d2    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58   $ twice the pull-up, threshold set by xmjn
 
 * output buffer
-xmwp  w     z     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmwp  w     z     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26    $ minimum inverter, small load on z
 xmwn  w     z     VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmop  CMP   w     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmop  CMP   w     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26    $ drives the head logic in about 1 ns
 xmon  CMP   w     VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 .ends
