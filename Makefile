@@ -6,7 +6,8 @@ CORNER  := tt_027C_1v80
 PYTHON  := python3
 RUNLOG  := build/signoff/nowsem.sim.function/spec/function/$(CORNER)/run.log
 
-DRAWN     := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_ground nowsem_head_bias
+DRAWN     := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_ground nowsem_head_bias \
+             nowsem_comparator
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PNG_CELL  := nowsem_head_logic
 KLAYOUT_PY = $(or $(PYTHON_EXE),python3)

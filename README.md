@@ -128,12 +128,13 @@ share the 8 cores, so spans overlap).
 | function | 3 | 3.3 | 1.4 |
 | pytest (tests/) | 1 | under 0.1 | under 0.1 |
 
-The drawn blocks (selector, head logic, both shifters and the head bias)
-are judged apart in `signoff/head.toml`. Its whole run, with `make layout`
-before it, took 1.4 minutes on two cores in the work tree: 2 to 4 s for
-each of the four runs of select_ron, shift_rail, shift_ground and
-head_bias, 20 to 24 s for each logic_delay run, and about 20 s for DRC,
-LVS, extraction and the planted layout fault.
+The drawn blocks (selector, head logic, both shifters, the head bias and
+the comparator) are judged apart in `signoff/head.toml`. Its whole run,
+with `make layout` before it, took 1.7 minutes on two cores in the work
+tree: 2 to 4 s for each of the four runs of select_ron, shift_rail,
+shift_ground and head_bias, 9 to 11 s for each comparator run, 21 to 24 s
+for each logic_delay run, and about 30 s for DRC, LVS, extraction and the
+planted layout fault.
 
 ## 4. Layout of the repository
 
