@@ -143,6 +143,42 @@ Mirror length against mismatch
   With L = 4 um mirrors the input-referred spread was 3.5 mV (rail) and
   5.3 mV (ground). L = 8 um brought it to 2.3 and 3.7 mV.
 
+Follower lag at 0.2 uA a unit
+  At ss -40 C 1.62 V the ground 0.25 V overshoot took 245 ns, 145 ns of
+  it follower lag (pulse bench, schematic). Halving the comparator's
+  input pairs in a scratch copy cut that lag from 144 to 79 ns, so the
+  comparator's input was about 90% of the load. A selector widened
+  four times cut its own share from 27 to 6 ns but added 9 ns of switch
+  capacitance to the follower. Each follower unit now carries 0.35 uA
+  (signal 1.4 uA, replica 0.35 uA, sinks 0.87/8 um, sources 0.73/8 um).
+  A first step to 0.9/8 and 0.76/8 um gave 17.75 uA at tt and was
+  trimmed (iq bench, schematic).
+
+Gate-line switching at the higher current
+  With the bias lines switched at their gates and the kick capacitors
+  removed, a SEL change took 0.97 us (rail) and 1.30 us (ground) to
+  settle at ss, against 0.52 and 0.89 us before (scratch deck, one head
+  with the bias). The unselected pair is now cut at the common node of
+  its sinks or sources (NSINK, PSOURCE), so both lines keep their level
+  through a SEL change. The switch drops are 0.55 to 0.97 mV and 1.35 to
+  1.84 mV, equal for signal and replica.
+
+Kick capacitors and supply steps
+  In rail mode the 40 fF capacitor from SEL's complement tied the rail
+  bias line to VDDA. A +150 mV step at ss lifted that line by 36 mV and
+  left head 0 with 1.3 mV of its 50 mV margin (supply_step bench,
+  schematic, first circuit). Removing the capacitors gave 6.0 mV. A
+  200 fF capacitor from IBIAS to VDDA helped one head by 0.2 mV and cost
+  another 2.4 mV, and was dropped.
+
+Comparator well as a supply path
+  The comparator's PMOS pair with its well at VDDA coupled about 128 fF
+  from VDDA to each of INS and INR at ss (AC, nets held). The signal
+  follower recovers four times faster than the replica, so INS minus INR
+  dipped by about 33 mV on head 0. With that well on the pair's common
+  source in the third cut of the comparator the worst margin at ss is
+  34.5 mV (supply_step bench, schematic, both cuts merged).
+
 1.3 Bias core
 ~~~~~~~~~~~~~
 
@@ -254,3 +290,26 @@ Time step collapse at clear edges
   A current tolerance (abstol) of 10 pA, against the default 1 pA, lets
   both runs finish. The smallest branch currents of interest are
   about 40 nA.
+
+1.5 Layout
+~~~~~~~~~~
+
+Comparator output stage spread out
+  The comparator's first layout put its output stage along the rows of
+  the folded cascode. Extracted, its decision delay at 34 mV overdrive
+  was 140 ns at tt and 200.2 ns at ss -40 C 1.62 V, against 67 and
+  89 ns on the schematic (comparator block bench). Adding the extracted
+  capacitances net by net to the schematic showed the starved nodes at
+  fault: about 7 ns per fF on y (4.1 fF), about 6 ns per fF on c2
+  (5.6 fF), and about 18 ns each from z and the starved sources' nodes.
+  The output stage is now a compact block with its own channel and c2
+  has a track to itself, which gave 99.4 and 138.2 ns.
+
+Selector against the comparator's input
+  The selector's worst on-resistance is 80 kohm at ss -40 C 1.62 V
+  (select_ron bench, extracted). Against the first comparator's input
+  (180 to 230 fF at 1 MHz, scratch AC deck) that was about 18 ns, over
+  the plan's 10 ns. The selector was kept, because the third cut's input
+  pairs have less than a third of the first's gate area (32 against
+  104 um2), and the pulse bench carries the selector's share in every
+  delay. The input capacitance of the third cut was not measured apart.

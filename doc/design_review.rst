@@ -228,3 +228,114 @@ the plan and the change alone, and simulated nothing.
        and head bias.
      - trip, tempco and pulse benches (one head with nowsem_bias, or the
        whole top).
+
+2. Review of the first circuit
+------------------------------
+
+The first circuit (every block on transistors, schematic, three
+corners) was read as a design review and probed by simulation on cases
+that its benches did not run. Its six findings are rows 21 to 26, in
+the order of that review (its findings 9 to 14). Rows 27 and 28 come
+from the review of the resulting architecture change (follower bias
+switched at the sinks and sources, folded-cascode comparator with a
+latching output, bisected trip search), which read the specification,
+the plan and a description of the change alone and simulated small
+device groups of its own. Figures name their run. Schematic means the
+leaves' schematics; extracted means the drawn leaves' netlists from
+Magic, with the bias core and the lockout still schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 21
+     - At tt a head with its input swept through its trip point drew
+       about 37 uA at the peak, and 60 to 80 uA at ff 85 C 1.98 V,
+       because the comparator's output inverter and the head logic's
+       first gates rested at mid-rail.
+     - major
+     - The comparator's output is two current-starved inverters closed
+       into a latch by a 0.1 uA keeper, then a buffer, so CMP always
+       sits at a rail and no gate draws more than its starved current.
+       The latch's hysteresis, worked out from the first stage's gain,
+       is 60 to 280 uV at the input.
+     - iq_trip bench: project row trip_current (at most 22 uA at tt)
+       and a stretch row of the same figure at every corner.
+   * - 22
+     - At ff 85 C 1.62 V the ground -0.15 V threshold read +12.6 mV
+       systematic and 34.6 mV mean plus three sigma, and its drift from
+       27 to 85 C was 12.64 mV, because the PMOS pair ran into triode.
+     - major
+     - The PMOS pair's well is tied to its common source and its drains
+       fold into NMOS cascodes over a sink mirror held near 0.2 V, which
+       keeps the pair saturated down to 0.15 V at that corner. The
+       followers' higher current also lifts GS at low ground levels.
+     - every locked row at ff_085C_1v62 (trip rows with 30 seeds,
+       tempco drift).
+   * - 23
+     - At ss -40 C 1.62 V the ground 0.25 V overshoot took 245 ns, 145
+       ns of it follower lag, about 1 ns per fF on the shifted nets.
+     - major
+     - Follower units at 0.35 uA (1.4 uA signal, 0.35 uA replica) and
+       comparator input pairs of 8 and 24 um2 (from 32 and 72 um2).
+     - pulse bench: project row delay_margin (worst 300 ns delay at
+       most 210 ns at every corner), with lag_worst_ns printed.
+   * - 24
+     - A +150 mV VDDA step in 10 ns at ss moved a rail head's INS minus
+       INR from 42.6 to 2.5 mV of its 50 mV idle margin.
+     - major
+     - The kick capacitors on the follower bias lines are gone, the
+       unselected pair is cut at its sinks' or sources' common node, and
+       the comparator's PMOS pair no longer has its well at VDDA (about
+       128 fF from VDDA to each input before).
+     - supply_step bench: project row supply_step (no false flag at
+       every corner), with the margin of each head printed.
+   * - 25
+     - The range rows took each seed's worst over the thresholds, so a
+       threshold with a wide spread could hide behind one with a large
+       offset.
+     - minor
+     - One three-sigma row for each of the 15 thresholds of the trip
+       bench; the range figures are printed only.
+     - trip bench, 30 seeds at every corner (4 locked rows and 11
+       project rows).
+   * - 26
+     - The pulse bench's run at ss took about 20 minutes and CI 38 to
+       40 minutes, over the 30 minutes aimed at.
+     - major
+     - The static trip point is bisected on operating points (17 a trip
+       point) instead of three dc sweeps, which under the tool's HSPICE
+       compatibility each solved every point from scratch, and the pulse
+       transient is 5 us instead of 11.5 us.
+     - README CI table, from the last full run.
+   * - 27
+     - The order bench expects the earlier-excited of two heads to
+       latch at a 10 ns lead. With mismatch, two heads' delays differ by
+       about 1 ns per mV of overdrive, about 7 ns one sigma, so one of
+       ten seeds inverting is likely. A rail head and a ground head in
+       their fast and slow directions differ by 50 to 60 ns.
+     - major
+     - None in the circuit: no mutual exclusion element is planned. The
+       order bench pairs two heads of the same mode and prints each
+       order's comparator lead, and the datasheet must state the
+       ordering window as the lockout delay plus the head-to-head delay
+       spread, not 1 to 2 ns.
+     - order bench: project rows order (nominal, every corner) and
+       order_mismatch (ten seeds at tt), lead_first_ns and
+       lead_second_ns printed.
+   * - 28
+     - The comparator's fold-source gate vpa carries about 49 um2 of
+       gate from a 0.1 uA feed. With the head's bias current arriving at
+       12 us, CMP was correct only at 13.9 us and the fold current
+       settled at 15.9 us, after the clear's release at 15 us.
+     - minor
+     - None. The bias core reaches 5% of its current about 1.2 us after
+       a 10 us ramp at ss, not at the plan's 12 us limit, and the
+       startup bench shows every head armed with no false flag.
+     - startup bench (startup_armed, startup_false_flags) at every
+       corner.
