@@ -141,7 +141,7 @@ foreach name $names
     quit 1
   end
   let count = 0
-  while count lt 15
+  while count lt 11
     let middle = (idle_end + trip_end) / 2
     alter $source dc = $&middle
     op

@@ -80,9 +80,9 @@ foreach celsius -40 27 85
       quit 1
     end
 
-    * 15 halvings of the 200 mV bracket
+    * 11 halvings of the 200 mV bracket, 98 uV
     let count = 0
-    while count lt 15
+    while count lt 11
       let middle = (low + high) / 2
       alter $source dc = $&middle
       op

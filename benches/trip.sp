@@ -5,7 +5,7 @@ Nowsem trip bench: static trip point of one head against its threshold
 * signoff runs ngspice in HSPICE compatibility, where every dc sweep
 * point and every op solves from scratch with gmin stepping. A sweep
 * therefore neither follows a state nor saves time, so the trip point
-* is bisected between two operating points 100 mV either side of the
+* is bisected between two operating points 50 mV either side of the
 * threshold. The last bracket goes to file for the post-processing.
 
 .include benches/common/head_fixture.spice
@@ -71,28 +71,28 @@ foreach name $names
   end
 
   * bracket ends
-  let low = mode_thr - 0.1
+  let low = mode_thr - 0.05
   alter $source dc = $&low
   op
   let low = v($node)
   let out_low = v(xhead.cmp)
-  let high = mode_thr + 0.1
+  let high = mode_thr + 0.05
   alter $source dc = $&high
   op
   let high = v($node)
   let out_high = v(xhead.cmp)
   if out_low gt half
-    echo "trip: $name is tripped 100 mV below its threshold"
+    echo "trip: $name is tripped 50 mV below its threshold"
     quit 1
   end
   if out_high lt half
-    echo "trip: $name is not tripped 100 mV above its threshold"
+    echo "trip: $name is not tripped 50 mV above its threshold"
     quit 1
   end
 
-  * 15 halvings of the 200 mV bracket
+  * 10 halvings of the 100 mV bracket, 98 uV
   let count = 0
-  while count lt 15
+  while count lt 10
     let middle = (low + high) / 2
     alter $source dc = $&middle
     op

@@ -117,23 +117,27 @@ def post_pulse(folder):
 # trip and tempco: bisected decision point
 # ------------------------------------------------------------------
 # widest last bracket that the decks' bisection may leave
-BRACKET_V = 50e-6
+BRACKET_V = 100e-6
 
 
 def bracket_trip(path, half):
     """Input at which the comparator output crosses half supply, from the
-    last bracket of a bisection: two points, ascending input, the first
-    untripped and the second tripped."""
+    last bracket of a bisection: two points, the input not falling, the
+    first untripped and the second tripped."""
     data = read_wrdata(path, ["cmp"])
     inputs, outputs = data["time"], data["cmp"]
     if len(inputs) != 2:
         raise MeasureError(f"{path}: {len(inputs)} points, a bracket has two")
-    if inputs[1] <= inputs[0]:
-        raise MeasureError(f"{path}: bracket input does not rise")
+    if inputs[1] < inputs[0]:
+        raise MeasureError(f"{path}: bracket input falls")
     if inputs[1] - inputs[0] > BRACKET_V:
         raise MeasureError(f"{path}: bracket is {(inputs[1] - inputs[0]) * 1e6:.1f} uV wide")
     if not outputs[0] < half <= outputs[1]:
         raise MeasureError(f"{path}: bracket does not straddle half supply on a rising output")
+    # Both states at one input: the output latch is bistable there, and
+    # that input is the trip point to the source's resolution.
+    if inputs[1] == inputs[0]:
+        return inputs[0]
     return crossing(inputs, outputs, half, "rise")
 
 

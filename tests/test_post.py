@@ -131,6 +131,22 @@ def test_trip_falling_bracket_is_refused(monkeypatch, capsys, tmp_path):
     assert code == 1
 
 
+def test_trip_bistable_bracket_gives_its_input(monkeypatch, capsys, tmp_path):
+    # both states solved at one input, as a latch inside its hysteresis
+    folder = case_folder(tmp_path, "trip_run")
+    rewrite(folder / "trip_rail_1v55.txt", [(1.54736, 0.0), (1.54736, 1.62)])
+    code, values = run(monkeypatch, capsys, "trip", str(folder))
+    assert code == 0
+    assert values["rail_1v55_mv"] == pytest.approx(-2.64, abs=0.001)
+
+
+def test_trip_falling_input_is_refused(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "trip_run")
+    rewrite(folder / "trip_rail_1v55.txt", [(1.555004, 0.8), (1.554996, 1.0)])
+    code, _ = run(monkeypatch, capsys, "trip", str(folder))
+    assert code == 1
+
+
 def test_trip_wide_bracket_is_refused(monkeypatch, capsys, tmp_path):
     folder = case_folder(tmp_path, "trip_run")
     rewrite(folder / "trip_gnd_0v25.txt", [(0.2615, 0.8), (0.2625, 1.0)])
