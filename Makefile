@@ -9,7 +9,6 @@ RUNLOG  := build/signoff/nowsem.sim.function/spec/function/$(CORNER)/run.log
 DRAWN     := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_ground nowsem_head_bias \
              nowsem_comparator
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PNG_CELL  := nowsem_head_logic
 KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
 
 .PHONY: sim test unit signoff deps cases lock clean layout layout-png signoff-head crossings
@@ -39,10 +38,10 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -f $@ || { echo "layout: $< did not write $@"; exit 1; }
 
-# picture of one drawn cell, from the GDS that signoff extract writes
+# picture of the drawn leaves, from the GDS that signoff extract writes
 layout-png: layout
-	signoff extract signoff/head.toml $(PNG_CELL)
-	$(KLAYOUT_PY) doc/plots/make_layout_png.py build/extracted/$(PNG_CELL).gds doc/plots/layout_$(PNG_CELL).png
+	signoff extract signoff/head.toml $(DRAWN)
+	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(DRAWN:%=build/extracted/%.gds)
 
 # DRC, LVS and block rows of the drawn cells
 signoff-head: layout
