@@ -98,11 +98,42 @@ Long slow loads
   delay, because long low-gm diodes recover slowly from the idle side.
   The loads were shortened to L = 6 um.
 
-Open: near-trip supply current
-  With the input held within 1 mV of the trip point, the internal node
-  rests near mid-rail and the output inverter draws about 12 uA. It is
-  transient in normal use but is not a clean logic level. This was
-  measured on the first cut and has not been measured on the second.
+Near-trip supply current (closed)
+  With the input held within 1 mV of the trip point, the second cut's
+  internal node rested near mid-rail and its output inverter drew about
+  12 uA, the head logic's first gates about 12 uA more (37 uA a head at
+  tt). The third cut below ends in two current-starved inverters closed
+  into a latch, so CMP always sits at a rail. With one head held at its
+  flip the whole monitor draws 18.33 uA against 17.67 uA idle at tt
+  (iq_trip bench, extracted leaves), and no 3 uV step left CMP between
+  10 and 90% of VDDA.
+
+Third cut: folded cascode and latching output
+  The second cut's 104 um2 of input gates loaded the followers (about
+  90% of their lag) and its PMOS pair, with its well at VDDA, ran into
+  triode at ff 85 C 1.62 V. The third cut has an 8 um2 NMOS pair and a
+  24 um2 LVT PMOS pair with its well on its common source, summed in a
+  folded cascode whose sink mirror holds the PMOS drains near 0.2 V.
+  With the first circuit's shifters its worst trip error was 21.4 mV,
+  rail 1.95 V at ss (trip bench, 30 seeds, schematic). Merged with the 1.4 uA followers it gave 152 ns
+  with 71 ns of lag at ss (pulse bench, schematic), 17.67 uA at tt
+  (iq bench, schematic) and 34.5 mV of the 50 mV step margin at ss
+  (supply_step bench, schematic).
+
+A faster output stage not taken
+  A further cut with a weaker keeper and a starved buffer was simulated
+  with the first circuit's shifters only. It was not taken, because the
+  drawn third cut meets every row and the change would have needed the
+  output block redrawn. Its figures are not kept here.
+
+PMOS tail halved
+  Drawing the comparator's PMOS tail units at half width moved the worst
+  300 ns delay at ss -40 C 1.62 V by 0.02 ns (199.52 against 199.54 ns,
+  pulse bench, extracted leaves). The worst case is set by the
+  follower lag and the starved output stage, not by the input pair's
+  tail, so the planted tail fault makes the tail too short instead and
+  is caught by the supply current (42.3 uA against 22 uA at tt, iq_trip
+  bench, extracted).
 
 1.2 Level shifters, selector and head bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -313,3 +344,66 @@ Selector against the comparator's input
   pairs have less than a third of the first's gate area (32 against
   104 um2), and the pulse bench carries the selector's share in every
   delay. The input capacitance of the third cut was not measured apart.
+
+2. Corner crossings
+-------------------
+
+Each block's shortest bench was run once outside CI (`make crossings`,
+configuration crossings/crossings.toml) at the crossings that the
+specification's ranges allow. The transistors' slow corner was run with
+resistors and capacitors at their low extreme, the fast corner at their
+high extreme, and typical transistors at -40 and 85 C. These runs used
+the leaves' schematics, not the drawn layout, and no mismatch. The
+table gives the worst figure of each bench at each crossing, from that
+one run. Every row held, so no case was added to CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure (limit)
+     - ss -40 C 1.98 V, RC low
+     - ss -40 C 1.62 V, RC low
+     - ff 85 C 1.62 V, RC high
+     - ff 85 C 1.98 V, RC high
+     - tt -40 C 1.80 V
+     - tt 85 C 1.80 V
+   * - bias start after the ramp (5 us)
+     - 0.82 us
+     - 1.26 us
+     - 1.12 us
+     - 1.02 us
+     - 0.97 us
+     - 0.95 us
+   * - heads armed (20 us), false flags (0)
+     - 15.005 us, 0
+     - 15.005 us, 0
+     - 15.005 us, 0
+     - 15.005 us, 0
+     - 15.005 us, 0
+     - 15.005 us, 0
+   * - worst nominal trip error, rail and ground (30 mV)
+     - -0.05, -0.05 mV
+     - -0.05, -0.05 mV
+     - -0.15, -0.34 mV
+     - -0.15, -0.34 mV
+     - -0.05, -0.15 mV
+     - -0.15, -0.44 mV
+   * - 300 ns excursions missed (0), worst delay
+     - 0, 121.9 ns
+     - 0, 123.0 ns
+     - 0, 123.0 ns
+     - 0, 124.7 ns
+     - 0, 142.0 ns
+     - 0, 123.6 ns
+   * - two heads 10 ns apart, wrong bits (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The nominal trip errors are at the bisection's resolution of about
+0.1 mV, because signal and replica followers are identical without
+mismatch.
