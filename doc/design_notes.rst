@@ -345,6 +345,24 @@ Selector against the comparator's input
   104 um2), and the pulse bench carries the selector's share in every
   delay. The input capacitance of the third cut was not measured apart.
 
+1.6 Whole circuit
+~~~~~~~~~~~~~~~~~
+
+Two heads 10 ns apart over mismatch
+  Heads 0 and 1, both on their rails for undershoot at 1.65 V, get the
+  same 220 mV excursion 10 ns apart, in both orders. Nominal, only the
+  earlier head latches at every corner. Over ten mismatch seeds at tt,
+  six latch the later head in one of the two orders (order bench,
+  extracted leaves, full sign-off run). The bench prints each order's
+  comparator lead. Half the difference of the two leads is the two
+  heads' difference of delay, which reached 35.1 ns (seed 1), then 26.0,
+  13.8, 12.8, 11.8 and 9.8 ns. A comparator lead of 3.3 ns named the
+  earlier head and one of 0.09 ns did not, so about 38 ns of lead
+  between the excursions names the earlier head in all ten seeds. The
+  spread comes from the heads' offsets (about 5 mV one sigma each) at
+  70 mV of overdrive, and no circuit here orders two heads more finely.
+  The row stays unmet and listed.
+
 2. Corner crossings
 -------------------
 
