@@ -33,7 +33,7 @@ deps:
 # drawn leaf blocks, written into build/layout by their Magic scripts
 layout: $(DRAWN:%=build/layout/%.mag)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -f $@ || { echo "layout: $< did not write $@"; exit 1; }

@@ -11,6 +11,7 @@ snap internal
 drc off
 cellname create $cell
 load $cell
+source layout/draw.tcl
 
 # ------------------------------------------------------------------
 # Geometry (um)
@@ -25,6 +26,7 @@ load $cell
 # short channel, sinks stacked below and sources to the right.
 
 set x0           24.50
+set draw_dx      $x0
 set xmin        -24.50
 set xmax         27.10
 
@@ -73,25 +75,6 @@ array set align {nmos bottom mirror bottom pair centre fold top reference bottom
 # ------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    global x0
-    box values [expr {$x0+$x1}] $y1 [expr {$x0+$x2}] $y2
-    paint $layer
-}
-
-# via1 with its metal pads, long side along y
-proc via1 {x y} {
-    rect m1   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect m2   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect m2   [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
-    rect m3   [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
 
 proc stack {x y} {
     via1 $x $y
@@ -242,13 +225,6 @@ proc plate {name y} {
     set sd [expr {$pad($name,length) / 2.0 + 0.26}]
     set gy [expr {[lindex $pad($name,t) 1] - $yc + 0.115}]
     rect m1 [expr {$x-$sd}] [expr {min($yc-$gy, $y)}] [expr {$x+$sd}] [expr {max($yc+$gy, $y)}]
-}
-
-proc label_port {name layer x y} {
-    global x0
-    box values [expr {$x0+$x-0.13}] [expr {$y-0.13}] [expr {$x0+$x+0.13}] [expr {$y+0.13}]
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------------
@@ -697,15 +673,4 @@ label_port CMP    m2   19.30               [expr {($yns + $ypw) / 2.0}]
 # Check and save
 # ------------------------------------------------------------------
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "$cell: [drc list count total] Magic DRC errors"
-file mkdir $outdir
-foreach c [cellname list allcells] {
-    if {$c eq "(UNNAMED)"} continue
-    load $c
-    save $outdir/$c
-}
-quit -noprompt
+finish $cell $outdir

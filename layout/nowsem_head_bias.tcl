@@ -11,6 +11,7 @@ snap internal
 drc off
 cellname create $cell
 load $cell
+source layout/draw.tcl
 
 # ------------------------------------------------------------------
 # Geometry (um)
@@ -39,18 +40,6 @@ set height    10.38
 # ------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# via1 with its metal pads, long side along y
-proc via1 {x y} {
-    rect m1   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect m2   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
 
 # kit device centred at (x, y); pads are kept for the wiring below
 proc device {name model w l x y} {
@@ -105,12 +94,6 @@ proc gate_pair {n p} {
     lassign $pad($n,t) x y1
     lassign $pad($p,b) x y2
     rect m1 [expr {$x-0.13}] [expr {$y1-0.115}] [expr {$x+0.13}] [expr {$y2+0.115}]
-}
-
-proc label_port {name layer x y} {
-    box values [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------------
@@ -231,15 +214,4 @@ label_port PSOURCE  m2  {*}$pad(xgs,r)
 # Check and save
 # ------------------------------------------------------------------
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "$cell: [drc list count total] Magic DRC errors"
-file mkdir $outdir
-foreach c [cellname list allcells] {
-    if {$c eq "(UNNAMED)"} continue
-    load $c
-    save $outdir/$c
-}
-quit -noprompt
+finish $cell $outdir

@@ -11,6 +11,7 @@ snap internal
 drc off
 cellname create $cell
 load $cell
+source layout/draw.tcl
 
 # ------------------------------------------------------------------
 # Geometry (um)
@@ -39,24 +40,6 @@ set height    8.85
 # ------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# via1 with its metal pads, long side along y
-proc via1 {x y} {
-    rect m1   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect m2   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect m2   [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
-    rect m3   [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
 
 # m3 track of one net, at least long enough for the minimum area
 proc track {y x1 x2} {
@@ -140,12 +123,6 @@ proc stub {name side} {
 proc strap {x y1 y2 args} {
     rect m2 [expr {$x-0.07}] $y1 [expr {$x+0.07}] $y2
     foreach y $args {via2 $x $y}
-}
-
-proc label_port {name layer x y} {
-    box values [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------------
@@ -348,15 +325,4 @@ label_port FLAG   m3  [gap 16]     $t2
 # Check and save
 # ------------------------------------------------------------------
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "$cell: [drc list count total] Magic DRC errors"
-file mkdir $outdir
-foreach c [cellname list allcells] {
-    if {$c eq "(UNNAMED)"} continue
-    load $c
-    save $outdir/$c
-}
-quit -noprompt
+finish $cell $outdir

@@ -11,6 +11,7 @@ snap internal
 drc off
 cellname create $cell
 load $cell
+source layout/draw.tcl
 
 # ------------------------------------------------------------------
 # Geometry (um)
@@ -40,24 +41,6 @@ set height    8.92
 # ------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# via1 with its metal pads, long side along y
-proc via1 {x y} {
-    rect m1   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect m2   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect m2   [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
-    rect m3   [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
 
 # m3 track of one net
 proc track {y x1 x2} {
@@ -103,12 +86,6 @@ proc gate {name side y} {
     rect m1 [expr {$x-0.13}] [expr {min($py,$y)}] [expr {$x+0.13}] [expr {max($py,$y)}]
     via1 $x $y
     via2 $x $y
-}
-
-proc label_port {name layer x y} {
-    box values [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------------
@@ -236,15 +213,4 @@ foreach {net dev side y} [list RS xrsn r $t_shift  RR xrrn r $t_shift  GS xgsn r
 # Check and save
 # ------------------------------------------------------------------
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "$cell: [drc list count total] Magic DRC errors"
-file mkdir $outdir
-foreach c [cellname list allcells] {
-    if {$c eq "(UNNAMED)"} continue
-    load $c
-    save $outdir/$c
-}
-quit -noprompt
+finish $cell $outdir

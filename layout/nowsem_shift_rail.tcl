@@ -11,6 +11,7 @@ snap internal
 drc off
 cellname create $cell
 load $cell
+source layout/draw.tcl
 
 # ------------------------------------------------------------------
 # Geometry (um)
@@ -39,18 +40,6 @@ set height    17.84
 # ------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# via1 with its metal pads, long side along y
-proc via1 {x y} {
-    rect m1   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect m2   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
 
 # m2 line along y
 proc vline {x y1 y2} {
@@ -103,12 +92,6 @@ proc dummy {name y} {
     set y1 [expr {min($yc - $pad($name,gy), $y)}]
     set y2 [expr {max($yc + $pad($name,gy), $y)}]
     rect m1 [expr {$x - $pad($name,sd)}] $y1 [expr {$x + $pad($name,sd)}] $y2
-}
-
-proc label_port {name layer x y} {
-    box values [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------------
@@ -220,15 +203,4 @@ label_port RR       m2  $x_rr      0.24
 # Check and save
 # ------------------------------------------------------------------
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "$cell: [drc list count total] Magic DRC errors"
-file mkdir $outdir
-foreach c [cellname list allcells] {
-    if {$c eq "(UNNAMED)"} continue
-    load $c
-    save $outdir/$c
-}
-quit -noprompt
+finish $cell $outdir
