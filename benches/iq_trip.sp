@@ -112,14 +112,14 @@ foreach name $names
   * bracket ends, 100 mV either side of the threshold
   let idle_end = mode_thr + 0.1
   let trip_end = mode_thr - 0.1
-  alter $source dc = $&idle_end
+  alter $source dc = idle_end
   op
   let out = v(xdut.xhead{$h}.cmp)
   if out lt half
     echo "iq_trip: $name is tripped 100 mV inside its threshold"
     quit 1
   end
-  alter $source dc = $&trip_end
+  alter $source dc = trip_end
   op
   let out = v(xdut.xhead{$h}.cmp)
   if out gt half
@@ -131,7 +131,7 @@ foreach name $names
   let count = 0
   while count lt 12
     let middle = (idle_end + trip_end) / 2
-    alter $source dc = $&middle
+    alter $source dc = middle
     op
     let total = -i(vvdda)
     foreach pin $pins
@@ -153,11 +153,11 @@ foreach name $names
 
   * 3 uV steps of the series source from 30 uV inside the bracket's
   * idle end to 30 uV past its tripped end
-  alter $source dc = $&idle_end
+  alter $source dc = idle_end
   let count = 0
   while count lt 31
     let offset = 30u - count * 3u
-    alter $fine dc = $&offset
+    alter $fine dc = offset
     op
     let total = -i(vvdda)
     foreach pin $pins
@@ -173,7 +173,7 @@ foreach name $names
     let count = count + 1
   end
   alter $fine dc = 0
-  alter $source dc = $&mode_idle
+  alter $source dc = mode_idle
 
   let out = case_peak * 1e6
   echo "peak_{$name}_ua = $&out"

@@ -121,14 +121,14 @@ foreach name $names
   alterparam pb = 0
   reset
   let idle_end = mode_thr - mode_dir * 0.1
-  alter $source dc = $&idle_end
+  alter $source dc = idle_end
   op
   let supply = v(vdda)
   let half = supply / 2
   let idle_end = v($node)
   let out_idle = v(xdut.xhead{$h}.cmp)
   let trip_end = mode_thr + mode_dir * 0.1
-  alter $source dc = $&trip_end
+  alter $source dc = trip_end
   op
   let trip_end = v($node)
   let out_trip = v(xdut.xhead{$h}.cmp)
@@ -143,7 +143,7 @@ foreach name $names
   let count = 0
   while count lt 11
     let middle = (idle_end + trip_end) / 2
-    alter $source dc = $&middle
+    alter $source dc = middle
     op
     let middle = v($node)
     let out_middle = v(xdut.xhead{$h}.cmp)

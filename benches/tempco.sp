@@ -62,12 +62,12 @@ foreach celsius -40 27 85
 
     * bracket ends
     let low = mode_thr - 0.1
-    alter $source dc = $&low
+    alter $source dc = low
     op
     let low = v($node)
     let out_low = v(xhead.cmp)
     let high = mode_thr + 0.1
-    alter $source dc = $&high
+    alter $source dc = high
     op
     let high = v($node)
     let out_high = v(xhead.cmp)
@@ -84,7 +84,7 @@ foreach celsius -40 27 85
     let count = 0
     while count lt 11
       let middle = (low + high) / 2
-      alter $source dc = $&middle
+      alter $source dc = middle
       op
       let middle = v($node)
       let out_middle = v(xhead.cmp)

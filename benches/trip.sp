@@ -72,12 +72,12 @@ foreach name $names
 
   * bracket ends
   let low = mode_thr - 0.05
-  alter $source dc = $&low
+  alter $source dc = low
   op
   let low = v($node)
   let out_low = v(xhead.cmp)
   let high = mode_thr + 0.05
-  alter $source dc = $&high
+  alter $source dc = high
   op
   let high = v($node)
   let out_high = v(xhead.cmp)
@@ -90,11 +90,12 @@ foreach name $names
     quit 1
   end
 
-  * 10 halvings of the 100 mV bracket, 98 uV
+  * 10 halvings of the 100 mV bracket, 98 uV. The source takes the
+  * vector itself, because a $& substitution keeps only six digits.
   let count = 0
   while count lt 10
     let middle = (low + high) / 2
-    alter $source dc = $&middle
+    alter $source dc = middle
     op
     let middle = v($node)
     let out_middle = v(xhead.cmp)
