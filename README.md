@@ -42,108 +42,134 @@ EN, SEL and POL must change only while CLR is asserted.
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run signoff/nowsem.toml`
-in the work tree on the schematic netlists (kit devices with junction areas
-and estimated wire loads, no layout yet), the same run that the CI table in
-section 3 times. Worst is the worst value over the corners that the row
-names. Trip errors are mean plus or minus three sigma over 30 fixed mismatch
-seeds at each corner.
+Every figure below comes from one `.ci/run` in a fresh clone with an empty
+HOME on 2026-12-24 (commit "Trip searches: sources take the bisection
+vector itself", 25.4 minutes on 8 cores), the run that the CI table in
+section 3 times. The six leaf blocks of the head (selector, head logic,
+both shifters, head bias and comparator) are simulated from their
+extracted layout in every bench. The bias core, the lockout and the wires
+between blocks stay schematic with estimated loads, so the column Netlist
+says "extracted head". Worst is the worst value over the corners that the
+row names. Trip errors are mean plus or minus three sigma over 30 fixed
+mismatch seeds at each of the four corners.
 
-| Row | Bench | Limit | Worst | Corner of the worst | Status |
-|---|---|---|---|---|---|
-| quiescent current, four heads armed | iq | at most 22 uA | 14.33 uA | tt_027C_1v80 (only) | met, schematic |
-| 300 ns excursions missed, 14 cases | pulse | 0 | 0 | every corner | met, schematic |
-| trip error, rail 1.55 V | trip | within 30 mV | -18.9 mV | ss_n40C_1v62 | met, schematic |
-| trip error, rail 1.95 V | trip | within 30 mV | -20.1 mV | ss_n40C_1v62 | met, schematic |
-| trip error, ground -0.15 V | trip | within 30 mV | 22.4 mV | ff_085C_1v98 | met, schematic |
-| trip error, ground 0.25 V | trip | within 30 mV | -15.6 mV | ss_n40C_1v62 | met, schematic |
-| trip error, rail 1.58 V (project row) | trip | within 30 mV | -18.9 mV | ss_n40C_1v62 | met, schematic |
-| trip error, ground 0 V (project row) | trip | within 30 mV | 16.3 mV | ff_085C_1v98 | met, schematic |
-| trip error, ground 0.05 V (project row) | trip | within 30 mV | -15.5 mV | ss_n40C_1v62 | met, schematic |
-| worst trip error over the rail range (project row) | trip | within 30 mV | -20.9 mV | ss_n40C_1v62 | met, schematic |
-| worst trip error over the ground range (project row) | trip | within 30 mV | 24.7 mV | ff_085C_1v98 | met, schematic |
-| trip drift, -40 and 85 C against 27 C | tempco | at most 12 mV | 3.44 mV | ff_085C_1v98 | met, schematic |
-| armed after a 10 us ramp, clear until 15 us | startup | at most 20 us | 15.005 us | every corner | met, schematic |
-| false flags after the clear | startup | 0 | 0 | every corner | met, schematic |
-| bias start-up after 1, 10 and 100 us ramps | bias | at most 5 us | 1.16 us | ss_n40C_1v62 | met, schematic |
-| published sequence, wrong flag bits | function | 0 | 0 | every corner | met, schematic |
-| flag checkpoints | function | at least 12 | 15 | every corner | met, schematic |
-| 100 ns excursions missed at typical (stretch) | pulse | 0 | 11 of 14 | tt_027C_1v80 | missed, schematic |
-| model delay agreement | model | within 20% | | | not built |
-| controller latency, index, bench, reset | capture | | | | not built |
-| controller flow violations and slack | flow | | | | not built |
+| Row | Bench | Limit | Worst | Corner of the worst | Netlist | Status |
+|---|---|---|---|---|---|---|
+| quiescent current, four heads armed | iq | at most 22 uA | 17.67 uA | tt_027C_1v80 (only) | extracted head | met |
+| 300 ns excursions missed, 14 cases | pulse | 0 | 0 | every corner | extracted head | met |
+| worst 300 ns delay (project row) | pulse | at most 210 ns | 199.6 ns | ss_n40C_1v62 | extracted head | met |
+| pulse bench's static trip error (project row) | pulse | within 30 mV | -0.63 mV | ff_085C_1v62 | extracted head | met |
+| trip error, rail 1.55 V | trip | within 30 mV | -14.7 mV | ss_n40C_1v62 | extracted head | met |
+| trip error, rail 1.95 V | trip | within 30 mV | -18.0 mV | ss_n40C_1v62 | extracted head | met |
+| trip error, ground -0.15 V | trip | within 30 mV | -19.4 mV | ff_085C_1v98 | extracted head | met |
+| trip error, ground 0.25 V | trip | within 30 mV | -17.3 mV | ss_n40C_1v62 | extracted head | met |
+| trip error, eleven further thresholds (project rows) | trip | within 30 mV | -18.7 mV (ground -0.10 V) | ff_085C_1v62 | extracted head | met |
+| trip drift, -40 and 85 C against 27 C | tempco | at most 12 mV | 0.20 mV | ff_085C_1v98 | extracted head | met |
+| peak supply current, one input swept through its trip point (project row) | iq_trip | at most 22 uA at tt | 18.35 uA | tt_027C_1v80 | extracted head | met |
+| the same at every corner (stretch project row) | iq_trip | at most 22 uA | 26.12 uA | ff_085C_1v98 | extracted head | missed, gates nothing |
+| false flags after a 150 mV VDDA step (project row) | supply_step | 0 | 0 | every corner | extracted head | met |
+| armed after a 10 us ramp, clear until 15 us | startup | at most 20 us | 15.005 us | every corner | extracted head | met |
+| false flags after the clear | startup | 0 | 0 | every corner | extracted head | met |
+| bias start-up after 1, 10 and 100 us ramps | bias | at most 5 us | 1.16 us | ss_n40C_1v62 | schematic | met |
+| published sequence, wrong flag bits | function | 0 | 0 | every corner | extracted head | met |
+| flag checkpoints | function | at least 12 | 12 | every corner | extracted head | met |
+| two heads 10 ns apart, both orders (project row) | order | 0 | 0 | every corner | extracted head | met |
+| the same over 10 mismatch seeds (project row) | order | 0 | 2 bits in 6 of 10 seeds | tt_027C_1v80 | extracted head | unmet, pending |
+| 100 ns excursions missed at typical (stretch) | pulse | 0 | 8 of 14 | tt_027C_1v80 | extracted head | missed, gates nothing |
+| model delay agreement | model | within 20% | | | | not built |
+| controller latency, index, bench, reset | capture | | | | | not built |
+| controller flow violations and slack | flow | | | | | not built |
 
-The worst 300 ns detection delays in the same run were 192 ns at
-tt_027C_1v80, 245 ns at ss_n40C_1v62 and 176 ns at ff_085C_1v98 (pulse
+The worst 300 ns delays were 179.3 ns at tt_027C_1v80, 199.6 ns at
+ss_n40C_1v62, 149.0 ns at ff_085C_1v98 and 140.7 ns at ff_085C_1v62, of
+which the follower's lag was at most 69.3, 81.4, 52.6 and 54.3 ns (pulse
 bench, from the input crossing the static trip point to FLAG at half of
-VDDA). The stretch row is lost because the comparator was slowed to meet
-the trip-error rows (see doc/design_notes.rst). The design review findings
-and their tests are in doc/design_review.rst.
+VDDA). Two heads excited 10 ns apart name the earlier head at every corner
+without mismatch, but over mismatch the head-to-head delay spread reaches
+35.1 ns, so a lead of about 38 ns is needed (doc/design_notes.rst). The
+design review findings and their tests are in doc/design_review.rst.
 
-Two plots from the same run are in doc/plots (made by
-doc/plots/make_plots.py from the run folders, schematic). The first shows
-the pulse bench's rail 1.55 V undershoot case at tt_027C_1v80, the second
-the bias start-up at the three ramp rates at ss_n40C_1v62.
+The drawn blocks are also judged alone in `signoff/head.toml`, on their
+extracted netlists, in the same CI run. It passed DRC and LVS for all six
+cells and the block rows in the next table.
+
+| Block row | Limit | Worst | Corner of the worst |
+|---|---|---|---|
+| selector on-resistance | at most 100 kohm | 80.2 kohm | ss_n40C_1v62 |
+| head logic delay | at most 10 ns | 1.30 ns | ss_n40C_1v62 |
+| rail shifter offset | within 1 mV | 0.001 mV | tt_027C_1v80 |
+| ground shifter offset | within 1 mV | 0.009 mV | tt_027C_1v80 |
+| head bias unit current | at least 0.24 uA | 0.255 uA | ss_n40C_1v62 |
+| comparator delay at 34 mV overdrive | at most 200 ns | 138.2 ns | ss_n40C_1v62 |
+
+The planted faults were all caught in that run: a replica follower whose
+length breaks the equal current density (fails the pulse bench's trip
+row), a comparator PMOS tail drawn at L = 0.5 um instead of 2 um, so it mirrors at several times its ratio (fails the trip current row),
+and a crossed replica connection in the drawn selector (fails LVS).
+
+Plots are in doc/plots. The layout picture of the six drawn leaves is made
+by `make layout-png` (doc/plots/make_layout_png.py). The pulse and bias
+start-up plots (doc/plots/make_plots.py) are older and show the first,
+schematic-only circuit.
 
 ## 3. Tools and set-up
 
 The project needs the sign-off command `signoff`, which is installed on
-this kind of machine together with ngspice 45 and the SKY130 PDK under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a
-sign-off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`, which lists every unmet row and every part not built yet.
+this kind of machine together with ngspice 45, Magic, Netgen, KLayout and
+the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+`signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`, which lists every unmet row and every
+part not built yet.
 
-On a fresh machine two commands do the whole set-up:
+On a fresh machine two commands do the whole set-up. The first two rows
+of the next table are those commands, and the others are further targets.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the function bench at the typical corner and prints which heads latched at each checkpoint |
-| `make test` | installs pytest if it is missing, runs the measurement tests, then the whole `signoff run signoff/nowsem.toml` |
+| `make test` | installs pytest if it is missing, runs the measurement tests, draws the layout, then runs the whole `signoff run` of `signoff/nowsem.toml` and of `signoff/head.toml` |
 | `make layout` | runs the Magic scripts in layout/ and writes the drawn cells into build/layout |
-| `make signoff-head` | draws the cells, then runs the whole `signoff run signoff/head.toml` (DRC, LVS and the block rows on the extracted netlists) |
-| `make layout-png` | writes a picture of the drawn head logic into doc/plots from the GDS that `signoff extract` writes |
+| `make signoff-head` | draws the cells, then runs `signoff run signoff/head.toml` (DRC, LVS and the block rows on the extracted netlists) |
+| `make layout-png` | writes the picture of the six drawn leaves into doc/plots |
+| `make crossings` | runs each block's shortest bench at the corner crossings (outside CI, results in doc/design_notes.rst) |
 
 `.ci/run` installs what it uses, prints `signoff/pending` and calls
-`make test`, then `make signoff-head`. The locked limits are kept as an equal copy in
-`signoff/nowsem.limits.toml` and are never edited here (`make lock`
-refreshes the copy).
+`make test`. The locked limits are kept as equal copies in
+`signoff/nowsem.limits.toml` and `signoff/head.limits.toml` and are never
+edited here (`make lock` refreshes the copies).
 
-The whole sign-off run took 40 minutes on 8 cores in the work tree, and
-`.ci/run` in a fresh clone with an empty HOME took about 38 minutes and
-gave the same table of figures. Both are over the 30 minutes that CI aims
-at. The trip bench's 90 mismatch runs
-and the pulse bench's DC trip searches on the whole top level take most of
-it. The next table gives each bench's share from that run, as the sum of
-its runs' times and as the span from its first start to its last end (runs
-share the 8 cores, so spans overlap).
+The next table gives each bench's time in the CI run of section 2, as
+the longest single run at each corner in minutes. Runs share the 8 cores,
+so a run on an idle machine is shorter. Trip runs are the 30 mismatch
+samples of each corner, and order runs at tt include the 10 mismatch
+samples. The whole `.ci/run` took 25.4 minutes, of which the nowsem
+sign-off's benches took 14.6 minutes, its two circuit faults 10.1 minutes
+and the head configuration under a minute.
 
-| Bench | Runs | Sum of run times (min) | Span (min) |
-|---|---|---|---|
-| iq | 1 | 0.3 | 0.3 |
-| pulse | 3 | 47.4 | 20.2 |
-| trip | 90 | 260.1 | 39.6 |
-| tempco | 3 | 4.1 | 1.6 |
-| startup | 3 | 0.9 | 0.5 |
-| bias | 3 | 1.6 | 0.7 |
-| function | 3 | 3.3 | 1.4 |
-| pytest (tests/) | 1 | under 0.1 | under 0.1 |
-
-The drawn blocks (selector, head logic, both shifters, the head bias and
-the comparator) are judged apart in `signoff/head.toml`. Its whole run,
-with `make layout` before it, took 1.7 minutes on two cores in the work
-tree: 2 to 4 s for each of the four runs of select_ron, shift_rail,
-shift_ground and head_bias, 9 to 11 s for each comparator run, 21 to 24 s
-for each logic_delay run, and about 30 s for DRC, LVS, extraction and the
-planted layout fault.
+| Bench | Runs | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | ff_085C_1v62 |
+|---|---|---|---|---|---|
+| iq | 1 | 0.4 | | | |
+| iq_trip | 4 | 1.3 | 2.1 | 1.3 | 1.5 |
+| pulse | 4 | 7.1 | 7.8 | 7.1 | 7.4 |
+| trip | 120 | 0.4 | 0.8 | 0.4 | 0.5 |
+| tempco | 4 | 0.3 | 0.3 | 0.5 | 0.3 |
+| startup | 4 | 0.4 | 0.6 | 0.5 | 0.5 |
+| bias | 4 | 0.9 | 0.9 | 1.0 | 0.8 |
+| function | 4 | 1.6 | 1.4 | 1.3 | 1.5 |
+| order | 14 | 0.7 | 0.5 | 0.5 | 0.7 |
+| supply_step | 4 | 1.3 | 0.6 | 0.6 | 0.5 |
+| fault replica_short_length (pulse) | 4 | 8.5 | 9.9 | 8.4 | 8.2 |
+| fault comparator_short_tail (iq_trip) | 1 | 1.9 | | | |
 
 ## 4. Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits/ | one subcircuit a block, sizes explained beside the devices |
-| layout/ | Magic Tcl scripts that draw the leaf blocks from the kit's device generators |
+| layout/ | Magic Tcl scripts that draw the leaf blocks from the kit's device generators, with their shared primitives in draw.tcl |
 | benches/ | plain ngspice decks, one a bench, and their shared fixtures |
 | nowsem_meas/ | trip point, delay, settling and worst-case extraction used by the benches |
 | tests/ | pytest tests of nowsem_meas, synthetic cases in tests/cases, planted faults in tests/faults |
-| signoff/ | configuration, locked limits copy, pending list |
+| signoff/ | configurations (nowsem.toml, head.toml), locked limits copies, pending list |
+| crossings/ | configuration of the corner-crossing runs |
 | doc/ | design review table and design notes |
