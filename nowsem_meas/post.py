@@ -160,14 +160,18 @@ def post_trip(folder):
 def post_tempco(folder):
     half = supply() / 2
     trips = {}
+    thresholds = {}
     for name, celsius, threshold in case_lines(folder, "tempco_case", 3):
         path = os.path.join(folder, f"tempco_{name}_{celsius}.txt")
         trips[(name, int(celsius))] = bracket_trip(path, half)
+        thresholds[name] = float(threshold)
     drifts = []
+    errors = []
     names = sorted({name for name, _ in trips})
     for name in names:
         if (name, 27) not in trips:
             raise MeasureError(f"tempco: no 27 C run for {name}")
+        errors.append((trips[(name, 27)] - thresholds[name]) * 1e3)
         for celsius in (-40, 85):
             if (name, celsius) not in trips:
                 raise MeasureError(f"tempco: no {celsius} C run for {name}")
@@ -176,6 +180,7 @@ def post_tempco(folder):
             figure(f"{name}_drift_{tag}c_mv", drift)
             drifts.append(drift)
     figure("drift_worst_mv", abs(worst(drifts)))
+    figure("trip_27c_worst_mv", worst(errors))
 
 
 # ------------------------------------------------------------------

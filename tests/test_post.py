@@ -171,10 +171,22 @@ def test_trip_missing_bracket_fails(monkeypatch, capsys, tmp_path):
 def test_tempco_worst_drift_in_both_orders(monkeypatch, capsys, tmp_path):
     code, values = run(monkeypatch, capsys, "tempco", str(case_folder(tmp_path, "tempco_run")))
     assert code == 0
-    assert values["rail_1v55_drift_m40c_mv"] == pytest.approx(1.0, abs=0.01)
-    assert values["rail_1v55_drift_85c_mv"] == pytest.approx(7.0, abs=0.01)
-    assert values["gnd_0v25_drift_m40c_mv"] == pytest.approx(-9.0, abs=0.01)
-    assert values["drift_worst_mv"] == pytest.approx(9.0, abs=0.01)
+    assert values["rail_1v55_drift_m40c_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert values["rail_1v55_drift_85c_mv"] == pytest.approx(4.0, abs=0.01)
+    assert values["gnd_0v25_drift_m40c_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert values["gnd_0v25_drift_85c_mv"] == pytest.approx(7.0, abs=0.01)
+    assert values["drift_worst_mv"] == pytest.approx(7.0, abs=0.01)
+    assert values["trip_27c_worst_mv"] == pytest.approx(-5.0, abs=0.01)
+
+
+def test_tempco_worst_in_reversed_case_order(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "tempco_run")
+    lines = (folder / "run.log").read_text().splitlines()
+    (folder / "run.log").write_text("\n".join(reversed(lines)) + "\n")
+    code, values = run(monkeypatch, capsys, "tempco", str(folder))
+    assert code == 0
+    assert values["drift_worst_mv"] == pytest.approx(7.0, abs=0.01)
+    assert values["trip_27c_worst_mv"] == pytest.approx(-5.0, abs=0.01)
 
 
 def test_tempco_missing_temperature_fails(monkeypatch, capsys, tmp_path):

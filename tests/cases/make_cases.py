@@ -96,14 +96,14 @@ def trip():
 
 
 # ------------------------------------------------------------------
-# tempco: rail_1v55 at 1.551, 1.550, 1.557 V; gnd_0v25 at 0.241,
-# 0.250, 0.252 V over -40, 27, 85 C
+# tempco: rail_1v55 at 1.551, 1.553, 1.557 V; gnd_0v25 at 0.241,
+# 0.245, 0.252 V over -40, 27, 85 C
 # ------------------------------------------------------------------
 def tempco():
     folder = os.path.join(HERE, "tempco_run")
     lines = []
-    for name, threshold, trips in (("rail_1v55", 1.55, (1.551, 1.550, 1.557)),
-                                   ("gnd_0v25", 0.25, (0.241, 0.250, 0.252))):
+    for name, threshold, trips in (("rail_1v55", 1.55, (1.551, 1.553, 1.557)),
+                                   ("gnd_0v25", 0.25, (0.241, 0.245, 0.252))):
         for celsius, level in zip((-40, 27, 85), trips):
             write_sweep(os.path.join(folder, f"tempco_{name}_{celsius}.txt"), bracket(level))
             lines.append(f"tempco_case {name} {celsius} {threshold}")
