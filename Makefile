@@ -11,7 +11,7 @@ DRAWN     := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_grou
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test unit signoff deps cases lock clean layout layout-png signoff-head crossings
+.PHONY: sim test unit signoff deps cases lock clean layout layout-png signoff-head crossings plots
 
 # function bench at the typical corner, with the flags at each checkpoint
 sim:
@@ -42,6 +42,11 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 layout-png: layout
 	signoff extract signoff/head.toml $(DRAWN)
 	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(DRAWN:%=build/extracted/%.gds)
+
+# datasheet plots from the last whole sign-off run in build/signoff/nowsem
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	$(PYTHON) doc/plots/make_datasheet_plots.py build/signoff/nowsem
 
 # DRC, LVS and block rows of the drawn cells
 signoff-head: layout
