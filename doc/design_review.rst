@@ -127,9 +127,12 @@ the plan and the change alone, and simulated nothing.
      - None in the circuit. The function rows run without mismatch
        draws, where the two heads of run B are identical, and the
        datasheet gives the ordering window as the head-to-head spread of
-       detection delay. A run B over mismatch samples is not built yet.
-     - function bench run B at every corner (nominal). The mismatch run
-       stands in signoff/pending (function_mismatch_order).
+       detection delay. Over 10 mismatch seeds at tt the later head
+       latched in 6 seeds, because the delay spread from head to head
+       reaches 35.1 ns. The datasheet gives a window of about 38 ns.
+     - order bench at every corner (nominal, row order) and over 10
+       mismatch seeds at tt (row order_mismatch, unmet, listed in
+       signoff/pending with its figure).
    * - 12
      - A 5 mV/us ramp reads the static trip point late by the
        comparator's delay at the ramp's own small overdrive (estimated
@@ -193,15 +196,14 @@ the plan and the change alone, and simulated nothing.
        and at ff 85 C 1.62 V the region moves up. Estimated trip error
        33 mV and drift 10 to 13 mV there.
      - blocker (estimate)
-     - No change so far. In the full sign-off run the -0.15 V case at
-       ff 85 C 1.98 V gave 22.4 mV (30 seeds, schematic) and the worst
-       drift at that corner 3.4 mV, so the estimate did not hold there.
-       The ff 85 C 1.62 V crossing is not a locked corner and is not run
-       yet. LVT NMOS diodes under the PMOS pair are the suggested fix if
-       it fails.
-     - trip_error_gnd_m0v15, trip_error_gnd_range and trip_drift at
-       ff_085C_1v98. The 1.62 V crossing stands in signoff/pending
-       (corner_crossings).
+     - No change was needed. With the third cut of the comparator (its
+       PMOS pair's well on the pair's common source) the CI run of
+       2026-12-24 gave -19.4 mV at ff 85 C 1.98 V and -19.3 mV at
+       ff 85 C 1.62 V for the -0.15 V ground threshold (30 seeds,
+       extracted head) and a drift of at most 0.2 mV, so the estimate
+       did not hold.
+     - trip_error_gnd_m0v15, trip_error_gnd_m0v10 and trip_drift at
+       ff_085C_1v98 and ff_085C_1v62, both locked corners.
    * - 18
      - The comparator's LVT PMOS loads (0.7/6 um) are far smaller than its
        pairs, so its spread (up to 4.7 mV rail side, 5.8 mV at 0.15 V)
