@@ -322,6 +322,25 @@ Time step collapse at clear edges
   both runs finish. The smallest branch currents of interest are
   about 40 nA.
 
+Icarus ahead of ngspice in the cosim bench
+  The first cosim run printed "time reversal" from ngspice's Icarus
+  interface at 10.35 us, a clock edge. d_cosim's default output delay
+  of 1 ns is shorter than the bench's 2 ns time step, so a step in
+  which the controller's outputs changed was cut back, and ngspice
+  then took a shorter step than the cut, behind the time that Icarus
+  had already reached. The run went on with every check passed, but
+  its inputs could have been applied late. The controller's outputs
+  now leave 5 ns after the clock edge, longer than any time step, so
+  no step is cut back, and the second run printed no such message
+  (cosim bench, tt, extracted leaves).
+
+Slow rising edge of the controller's pin buffers
+  The first pin buffer had its output PMOS at three times the NMOS
+  width, both at L = 2 um, and gave CLR a 10 to 90% rise of 6.8 ns
+  against a fall of 3.9 ns (cosim bench, tt). Output devices of
+  L = 1.5 um with the PMOS at about five times the NMOS width gave
+  3.4 and 2.9 ns.
+
 1.5 Layout
 ~~~~~~~~~~
 

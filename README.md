@@ -89,6 +89,15 @@ without mismatch, but over mismatch the head-to-head delay spread reaches
 35.1 ns, so a lead of about 38 ns is needed (doc/design_notes.rst). The
 design review findings and their tests are in doc/design_review.rst.
 
+The event-capture controller's RTL also runs against the transistor top
+in the cosim bench, in Icarus Verilog inside ngspice through d_cosim, at
+tt_027C_1v80 only (project rows cosim and cosim_checks). The bench needs
+Icarus Verilog with its libvvp library and ngspice's ivlng interface.
+It is not yet part of the CI run above. Its last run by `signoff sim` at
+tt_027C_1v80 on the extracted head leaves and the RTL took 2.2 minutes
+and compared 161 pins and register fields with no error, and every
+TIMESTAMP fell 2 cycles after the analog flag edge.
+
 The drawn blocks are also judged alone in `signoff/head.toml`, on their
 extracted netlists, in the same CI run. It passed DRC and LVS for all six
 cells and the block rows in the next table.
