@@ -93,10 +93,11 @@ The event-capture controller's RTL also runs against the transistor top
 in the cosim bench, in Icarus Verilog inside ngspice through d_cosim, at
 tt_027C_1v80 only (project rows cosim and cosim_checks). The bench needs
 Icarus Verilog with its libvvp library and ngspice's ivlng interface.
-It is not yet part of the CI run above. Its last run by `signoff sim` at
-tt_027C_1v80 on the extracted head leaves and the RTL took 2.2 minutes
-and compared 161 pins and register fields with no error, and every
-TIMESTAMP fell 2 cycles after the analog flag edge.
+It is not yet part of the CI run above. Its last two runs by
+`signoff sim` at tt_027C_1v80, on the extracted head leaves and the RTL,
+took 2.2 and 1.8 minutes, and each compared 161 pins and register fields
+with no error, every TIMESTAMP falling 2 cycles after the analog flag
+edge.
 
 The drawn blocks are also judged alone in `signoff/head.toml`, on their
 extracted netlists, in the same CI run. It passed DRC and LVS for all six
