@@ -28,7 +28,7 @@ signoff:
 	signoff run $(CONFIG)
 
 deps:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
+	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest numpy
 
 # drawn leaf blocks, written into build/layout by their Magic scripts
 layout: $(DRAWN:%=build/layout/%.mag)

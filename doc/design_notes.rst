@@ -363,6 +363,66 @@ Two heads 10 ns apart over mismatch
   70 mV of overdrive, and no circuit here orders two heads more finely.
   The row stays unmet and listed.
 
+1.7 Head model
+~~~~~~~~~~~~~~
+
+Figures in this section come from the model bench at tt_027C_1v80 with
+the extracted leaves (signoff sim, one run), or from scratch fits of
+that run's files where the entry says so.
+
+Passes tied to a fixed step
+  The first cut of the model moved the shifted pair by one slew step
+  and integrated the comparator's charge over one step on every pass,
+  but a pass also ran on each input change while the model was
+  settled. An edge driven in 0.1 ns steps was therefore followed ten
+  times faster than I / C allows. Each pass now advances the state over
+  the time since the last pass, with the target held from that pass.
+  The model tests check the result against the closed form with a 1 ns
+  pass.
+
+Follower lag in both directions
+  The first cut slewed the shifted pair only in the signal follower's
+  current-limited direction (rail falling, ground rising) and followed
+  at once in the other. The follower runs, with the real selector and
+  comparator as load, gave lags of 22 ns for a rail overshoot to 1.99 V
+  and 70 ns for a ground undershoot to -0.19 V, both in the fast
+  direction, against 49 and 50 ns for the undershoot to 1.51 V and the
+  overshoot to 0.29 V. The comparator's input pair couples the INS step
+  into INR, and the replica follower, at a quarter of the signal
+  current, restores INR in its own slow direction. With the reference
+  held at 1.55 V, a rail step from 1.51 to 1.80 V lifted RR by 65 mV,
+  which took about 300 ns to return (scratch deck of the follower run).
+  A scratch fit of the first cut's structure to the follower runs put
+  the ground undershoot's zero crossing 8 ns after the edge, against
+  78 ns measured. The shifted pair now slews in both directions, with a
+  capacitance for each follower and direction.
+
+Comparator rise and fall
+  One t0 and Q for both CMP edges fitted the comparator runs with 13.5%
+  rms error and an n of 0.68, because the falling output is 1.05 to 1.4
+  times slower than the rising one at every common mode and at both
+  currents. With the per-direction follower capacitances the worst head
+  case was then -14.3% (ground undershoot, scratch fit). The comparator
+  now has a t0 and a Q for each CMP edge and one n. They fit with 7.1%
+  rms error, and the worst case is 11.1% (rail undershoot at 1.55 V).
+  An n of 0.73 is below the devices' slope factor. It describes the
+  shape of delay against overdrive, not the input pair alone.
+
+Reference held in the follower runs
+  The first follower runs held the reference at 1.55 V (rail) and
+  0.25 V (ground), so most steps never crossed the comparator's balance
+  point and the input pair's coupling differed from the head's. A rail
+  step to 1.99 V took 87 ns to come within 34 mV of its final value,
+  against a lag of 22 ns in the head. The reference now moves to 40 mV
+  inside each level while the pin idles, so every step crosses zero as
+  an excursion of the head does. The follower runs then gave the head's
+  four lags within 1 ns.
+
+Run files of two decks
+  Both follower decks first wrote their waves under the same names in
+  the bench's run folder, so the second run overwrote the first's. Each
+  deck now runs in a folder of its own.
+
 2. Corner crossings
 -------------------
 

@@ -5,26 +5,32 @@
 
 module nowsem_head_model #(
     // trip point offsets referred to the input, V, one a mode
-    parameter real OFFSET_RAIL_RISE   = 0.0,
-    parameter real OFFSET_RAIL_FALL   = 0.0,
-    parameter real OFFSET_GROUND_RISE = 0.0,
-    parameter real OFFSET_GROUND_FALL = 0.0,
+    parameter real OFFSET_RAIL_RISE     = 0.0,
+    parameter real OFFSET_RAIL_FALL     = 0.0,
+    parameter real OFFSET_GROUND_RISE   = 0.0,
+    parameter real OFFSET_GROUND_FALL   = 0.0,
 
-    // follower slew in its current-limited direction
-    parameter real FOLLOW_C           = 0.0,    // F
-    parameter real FOLLOW_I           = 0.0,    // A
-    parameter real GAIN_RAIL          = 0.0,
-    parameter real GAIN_GROUND        = 0.0,
+    // shifted pair: slews at I / C, C for each follower and direction
+    parameter real FOLLOW_I_RAIL        = 0.0,    // A
+    parameter real FOLLOW_I_GROUND      = 0.0,    // A
+    parameter real FOLLOW_C_RAIL_RISE   = 0.0,    // F
+    parameter real FOLLOW_C_RAIL_FALL   = 0.0,    // F
+    parameter real FOLLOW_C_GROUND_RISE = 0.0,    // F
+    parameter real FOLLOW_C_GROUND_FALL = 0.0,    // F
+    parameter real GAIN_RAIL            = 0.0,
+    parameter real GAIN_GROUND          = 0.0,
 
-    // comparator: t0 + Q / (I tanh(Vod / (2 n Ut)))
-    parameter real COMPARE_T0         = 0.0,    // s
-    parameter real COMPARE_Q          = 0.0,    // C
-    parameter real COMPARE_I          = 0.0,    // A
-    parameter real COMPARE_N          = 0.0,
+    // comparator: t0 + Q / (I tanh(Vod / (2 n Ut))) for each CMP edge
+    parameter real COMPARE_T0_RISE      = 0.0,    // s
+    parameter real COMPARE_T0_FALL      = 0.0,    // s
+    parameter real COMPARE_Q_RISE       = 0.0,    // C
+    parameter real COMPARE_Q_FALL       = 0.0,    // C
+    parameter real COMPARE_I            = 0.0,    // A
+    parameter real COMPARE_N            = 0.0,
 
-    parameter real LOGIC_DELAY        = 0.0,    // s
-    parameter real TEMPERATURE        = 300.15, // K
-    parameter real STEP               = 1.0     // ns
+    parameter real LOGIC_DELAY          = 0.0,    // s
+    parameter real TEMPERATURE          = 300.15, // K
+    parameter real STEP                 = 1.0     // ns
 ) (
     input  real  rail,
     input  real  lgnd,
@@ -43,9 +49,14 @@ module nowsem_head_model #(
     localparam real UT        = BOLTZMANN * TEMPERATURE / CHARGE;
 
     initial begin
-        if (FOLLOW_C <= 0.0 || FOLLOW_I <= 0.0 || GAIN_RAIL <= 0.0 || GAIN_GROUND <= 0.0 ||
-            COMPARE_Q <= 0.0 || COMPARE_I <= 0.0 || COMPARE_N <= 0.0 ||
-            COMPARE_T0 < 0.0 || LOGIC_DELAY < 0.0)
+        if (FOLLOW_I_RAIL <= 0.0 || FOLLOW_I_GROUND <= 0.0 ||
+            FOLLOW_C_RAIL_RISE <= 0.0 || FOLLOW_C_RAIL_FALL <= 0.0 ||
+            FOLLOW_C_GROUND_RISE <= 0.0 || FOLLOW_C_GROUND_FALL <= 0.0 ||
+            GAIN_RAIL <= 0.0 || GAIN_GROUND <= 0.0 ||
+            COMPARE_Q_RISE <= 0.0 || COMPARE_Q_FALL <= 0.0 ||
+            COMPARE_I <= 0.0 || COMPARE_N <= 0.0 ||
+            COMPARE_T0_RISE < 0.0 || COMPARE_T0_FALL < 0.0 ||
+            LOGIC_DELAY < 0.0 || STEP <= 0.0)
             $fatal(1, "nowsem_head_model %m: parameters not set");
     end
 
@@ -68,71 +79,82 @@ module nowsem_head_model #(
     end
 
     // ------------------------------------------------------------------
-    // Follower and comparator state
+    // Shifted pair and comparator state
     // ------------------------------------------------------------------
     // shifted is the comparator's differential input (follower minus
-    // replica). The NMOS rail follower can only fall, and the PMOS
-    // ground follower only rise, at I / C; the other direction follows
-    // at once. charge runs from -Q/2 (CMP resting low) to +Q/2 (CMP
-    // resting high), so a decision from either rail needs all of Q.
+    // replica), and it moves toward its target at I / C in either
+    // direction. The comparator's first stage holds a charge between
+    // -Q_RISE (CMP resting low) and +Q_FALL (CMP resting high) and
+    // decides where it crosses zero, so a constant overdrive from rest
+    // gives t0 + Q / (I tanh(Vod / (2 n Ut))) for that edge.
+    //
+    // Every pass advances the state over the time since the last pass,
+    // with the target held from that pass, because a pass also runs on
+    // each input change while the state is settled.
     real  shifted;
     real  target;
     real  charge;
-    real  slew;
-    real  overdrive_rate;
+    real  previous;
+    real  elapsed;
+    real  updated;
+    real  current;
+    real  capacitance;
     logic settled;
     logic cmp_decided;
     logic cmp;
-    logic started;
 
     initial begin
-        started     = 1'b0;
-        charge      = -COMPARE_Q / 2.0;
-        cmp_decided = 1'b0;
-        cmp         = 1'b0;
-    end
+        #(STEP);
+        target      = gain * (input_level - trip_level);
+        shifted     = target;
+        charge      = (target >= 0.0) ? COMPARE_Q_FALL : -COMPARE_Q_RISE;
+        cmp_decided = (target >= 0.0);
+        updated     = $realtime;
 
-    always begin
-        if (!started)
-            #(STEP);
+        forever begin
+            elapsed = ($realtime - updated) * 1.0e-9;
+            updated = $realtime;
 
-        target = gain * (input_level - trip_level);
-        slew   = FOLLOW_I / FOLLOW_C * STEP * 1.0e-9;
+            // follower and replica pair
+            previous    = shifted;
+            current     = sel ? FOLLOW_I_GROUND : FOLLOW_I_RAIL;
+            if (target > shifted)
+                capacitance = sel ? FOLLOW_C_GROUND_RISE : FOLLOW_C_RAIL_RISE;
+            else
+                capacitance = sel ? FOLLOW_C_GROUND_FALL : FOLLOW_C_RAIL_FALL;
+            if (target > shifted + current / capacitance * elapsed)
+                shifted = shifted + current / capacitance * elapsed;
+            else if (target < shifted - current / capacitance * elapsed)
+                shifted = shifted - current / capacitance * elapsed;
+            else
+                shifted = target;
 
-        // power up at rest on the side where the input lies
-        if (!started) begin
-            shifted     = target;
-            charge      = (target >= 0.0) ? COMPARE_Q / 2.0 : -COMPARE_Q / 2.0;
-            cmp_decided = (target >= 0.0);
-            started     = 1'b1;
-        end else if (!sel && target < shifted)
-            shifted = (shifted - target > slew) ? shifted - slew : target;
-        else if (sel && target > shifted)
-            shifted = (target - shifted > slew) ? shifted + slew : target;
-        else
-            shifted = target;
+            // comparator first stage, trapezoidal over the pass
+            charge = charge + COMPARE_I * elapsed *
+                     ($tanh(previous / (2.0 * COMPARE_N * UT)) +
+                      $tanh(shifted / (2.0 * COMPARE_N * UT))) / 2.0;
+            if (charge > COMPARE_Q_FALL)
+                charge = COMPARE_Q_FALL;
+            else if (charge < -COMPARE_Q_RISE)
+                charge = -COMPARE_Q_RISE;
+            if (charge > 0.0)
+                cmp_decided = 1'b1;
+            else if (charge < 0.0)
+                cmp_decided = 1'b0;
 
-        overdrive_rate = COMPARE_I * $tanh(shifted / (2.0 * COMPARE_N * UT));
-        charge = charge + overdrive_rate * STEP * 1.0e-9;
-        if (charge >= COMPARE_Q / 2.0) begin
-            charge      = COMPARE_Q / 2.0;
-            cmp_decided = 1'b1;
-        end else if (charge <= -COMPARE_Q / 2.0) begin
-            charge      = -COMPARE_Q / 2.0;
-            cmp_decided = 1'b0;
+            target  = gain * (input_level - trip_level);
+            settled = (shifted == target) &&
+                      ((shifted >= 0.0 && charge == COMPARE_Q_FALL) ||
+                       (shifted <= 0.0 && charge == -COMPARE_Q_RISE));
+            if (settled)
+                @(input_level or trip_level or gain or sel);
+            else
+                #(STEP);
         end
-
-        settled = (shifted == target) &&
-                  ((shifted >= 0.0 && charge == COMPARE_Q / 2.0) ||
-                   (shifted <= 0.0 && charge == -COMPARE_Q / 2.0));
-        if (settled)
-            @(input_level or trip_level or gain or sel);
-        else
-            #(STEP);
     end
 
     always @(cmp_decided)
-        cmp <= #(COMPARE_T0 * 1.0e9) cmp_decided;
+        cmp <= #((cmp_decided ? COMPARE_T0_RISE : COMPARE_T0_FALL) * 1.0e9) cmp_decided;
 
     // ------------------------------------------------------------------
     // Polarity, set gating and latch

@@ -4,21 +4,27 @@
 `timescale 1ns / 1ps
 
 module nowsem_top_model #(
-    parameter real OFFSET_RAIL_RISE   = 0.0,
-    parameter real OFFSET_RAIL_FALL   = 0.0,
-    parameter real OFFSET_GROUND_RISE = 0.0,
-    parameter real OFFSET_GROUND_FALL = 0.0,
-    parameter real FOLLOW_C           = 0.0,
-    parameter real FOLLOW_I           = 0.0,
-    parameter real GAIN_RAIL          = 0.0,
-    parameter real GAIN_GROUND        = 0.0,
-    parameter real COMPARE_T0         = 0.0,
-    parameter real COMPARE_Q          = 0.0,
-    parameter real COMPARE_I          = 0.0,
-    parameter real COMPARE_N          = 0.0,
-    parameter real LOGIC_DELAY        = 0.0,
-    parameter real LOCKOUT_DELAY      = 0.0,    // s, NOR4 and inverter
-    parameter real TEMPERATURE        = 300.15
+    parameter real OFFSET_RAIL_RISE     = 0.0,
+    parameter real OFFSET_RAIL_FALL     = 0.0,
+    parameter real OFFSET_GROUND_RISE   = 0.0,
+    parameter real OFFSET_GROUND_FALL   = 0.0,
+    parameter real FOLLOW_I_RAIL        = 0.0,
+    parameter real FOLLOW_I_GROUND      = 0.0,
+    parameter real FOLLOW_C_RAIL_RISE   = 0.0,
+    parameter real FOLLOW_C_RAIL_FALL   = 0.0,
+    parameter real FOLLOW_C_GROUND_RISE = 0.0,
+    parameter real FOLLOW_C_GROUND_FALL = 0.0,
+    parameter real GAIN_RAIL            = 0.0,
+    parameter real GAIN_GROUND          = 0.0,
+    parameter real COMPARE_T0_RISE      = 0.0,
+    parameter real COMPARE_T0_FALL      = 0.0,
+    parameter real COMPARE_Q_RISE       = 0.0,
+    parameter real COMPARE_Q_FALL       = 0.0,
+    parameter real COMPARE_I            = 0.0,
+    parameter real COMPARE_N            = 0.0,
+    parameter real LOGIC_DELAY          = 0.0,
+    parameter real LOCKOUT_DELAY        = 0.0,    // s, NOR4 and inverter
+    parameter real TEMPERATURE          = 300.15
 ) (
     input  real        rail0, rail1, rail2, rail3,
     input  real        lgnd0, lgnd1, lgnd2, lgnd3,
@@ -39,8 +45,13 @@ module nowsem_top_model #(
     // ------------------------------------------------------------------
     `define NOWSEM_HEAD_PARAMETERS .OFFSET_RAIL_RISE(OFFSET_RAIL_RISE), .OFFSET_RAIL_FALL(OFFSET_RAIL_FALL), \
         .OFFSET_GROUND_RISE(OFFSET_GROUND_RISE), .OFFSET_GROUND_FALL(OFFSET_GROUND_FALL), \
-        .FOLLOW_C(FOLLOW_C), .FOLLOW_I(FOLLOW_I), .GAIN_RAIL(GAIN_RAIL), .GAIN_GROUND(GAIN_GROUND), \
-        .COMPARE_T0(COMPARE_T0), .COMPARE_Q(COMPARE_Q), .COMPARE_I(COMPARE_I), .COMPARE_N(COMPARE_N), \
+        .FOLLOW_I_RAIL(FOLLOW_I_RAIL), .FOLLOW_I_GROUND(FOLLOW_I_GROUND), \
+        .FOLLOW_C_RAIL_RISE(FOLLOW_C_RAIL_RISE), .FOLLOW_C_RAIL_FALL(FOLLOW_C_RAIL_FALL), \
+        .FOLLOW_C_GROUND_RISE(FOLLOW_C_GROUND_RISE), .FOLLOW_C_GROUND_FALL(FOLLOW_C_GROUND_FALL), \
+        .GAIN_RAIL(GAIN_RAIL), .GAIN_GROUND(GAIN_GROUND), \
+        .COMPARE_T0_RISE(COMPARE_T0_RISE), .COMPARE_T0_FALL(COMPARE_T0_FALL), \
+        .COMPARE_Q_RISE(COMPARE_Q_RISE), .COMPARE_Q_FALL(COMPARE_Q_FALL), \
+        .COMPARE_I(COMPARE_I), .COMPARE_N(COMPARE_N), \
         .LOGIC_DELAY(LOGIC_DELAY), .TEMPERATURE(TEMPERATURE)
 
     nowsem_head_model #(`NOWSEM_HEAD_PARAMETERS) head0 (

@@ -76,7 +76,7 @@ mismatch seeds at each of the four corners.
 | two heads 10 ns apart, both orders (project row) | order | 0 | 0 | every corner | extracted head | met |
 | the same over 10 mismatch seeds (project row) | order | 0 | 2 bits in 6 of 10 seeds | tt_027C_1v80 | extracted head | unmet, pending |
 | 100 ns excursions missed at typical (stretch) | pulse | 0 | 8 of 14 | tt_027C_1v80 | extracted head | missed, gates nothing |
-| model delay agreement | model | within 20% | | | | not built |
+| model delay agreement | model | within 20% | | | | built after this run |
 | controller latency, index, bench, reset | capture | | | | | not built |
 | controller flow violations and slack | flow | | | | | not built |
 
