@@ -309,6 +309,19 @@ def measure_comparator(env, half):
     return points, sum(unit) / len(unit)
 
 
+def write_comparator_points(env, points, comparator, ut):
+    """Each comparator run's delay beside the fitted equation's, for
+    the datasheet's plot of delay against overdrive."""
+    path = os.path.join(env["SIGNOFF_DIR"], "comparator_points.csv")
+    with open(path, "w") as handle:
+        handle.write("edge,overdrive_mv,current_ua,extracted_ns,model_ns\n")
+        for edge, overdrive, current, measured in points:
+            modelled = fit.comparator_delay(overdrive, current, comparator[f"t0_{edge}"],
+                                            comparator[f"q_{edge}"], comparator["n"], ut)
+            handle.write(f"{edge},{overdrive * 1e3:.6g},{current * 1e6:.6g},"
+                         f"{measured * 1e9:.6g},{modelled * 1e9:.6g}\n")
+
+
 # ------------------------------------------------------------------
 # head runs: static trip point, excursion, delay and logic delay
 # ------------------------------------------------------------------
@@ -427,6 +440,7 @@ def run(env):
     follower, follower_rms = measure_followers(env)
     points, compare_i = measure_comparator(env, half)
     comparator, comparator_rms = fit.fit_comparator(points, fit.thermal_voltage(celsius))
+    write_comparator_points(env, points, comparator, fit.thermal_voltage(celsius))
     heads = {case[0]: measure_head(env, case, half) for case in CASES}
     offsets = {(case[1], case[2]): heads[case[0]]["trip"] - case[3] for case in CASES}
     logic = sum(head["logic"] for head in heads.values()) / len(heads)

@@ -137,6 +137,56 @@ def pulse_plot(run, corner, case, output):
     figure.savefig(output, dpi=80)
 
 
+# ------------------------------------------------------------------
+# delay against overdrive, extracted comparator and head, and model
+# ------------------------------------------------------------------
+def delay_plot(run, output):
+    folder = os.path.join(run, "spec", "model", "tt_027C_1v80")
+    path = os.path.join(folder, "comparator_points.csv")
+    if not os.path.exists(path):
+        raise PlotError(f"{path} is missing")
+    rows = {}
+    with open(path) as handle:
+        header = handle.readline().strip().split(",")
+        if header != ["edge", "overdrive_mv", "current_ua", "extracted_ns", "model_ns"]:
+            raise PlotError(f"{path} has the header {header}")
+        for line in handle:
+            edge, overdrive, current, extracted, modelled = line.strip().split(",")
+            key = (edge, round(float(current), 3))
+            rows.setdefault(key, []).append((float(overdrive), float(extracted), float(modelled)))
+    head = figures(os.path.join(folder, "command.log"))
+    cases = sorted({name[:-len("_extracted_delay_ns")] for name in head
+                    if name.endswith("_extracted_delay_ns")})
+    if not cases:
+        raise PlotError("the model bench printed no head cases")
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for (edge, current), points in sorted(rows.items()):
+        points.sort()
+        x = [p[0] for p in points]
+        line, = left.plot(x, [p[2] for p in points], label=f"model, CMP {edge}, {current:.2f} uA")
+        left.plot(x, [p[1] for p in points], "o", markersize=3, color=line.get_color())
+    left.set_xlabel("overdrive at the comparator (mV)")
+    left.set_ylabel("comparator delay (ns)")
+    left.set_title("comparator alone: extracted (dots) and model (lines)", fontsize=8)
+    left.legend(fontsize=6)
+    left.grid(alpha=0.3)
+
+    positions = range(len(cases))
+    right.bar([p - 0.2 for p in positions], [head[f"{c}_extracted_delay_ns"] for c in cases],
+              width=0.4, label="extracted head")
+    right.bar([p + 0.2 for p in positions], [head[f"{c}_model_delay_ns"] for c in cases],
+              width=0.4, label="model")
+    right.set_xticks(list(positions))
+    right.set_xticklabels([c.replace("_", " ") for c in cases], fontsize=6)
+    right.set_ylabel("delay at 40 mV overdrive (ns)")
+    right.set_title("whole head, 300 ns excursion", fontsize=8)
+    right.legend(fontsize=6)
+    figure.suptitle("model bench, tt_027C_1v80", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         print("usage: make_datasheet_plots.py SIGNOFF_RUN_FOLDER", file=sys.stderr)
@@ -144,6 +194,7 @@ if __name__ == "__main__":
     run = sys.argv[1]
     try:
         trip_plot(run, os.path.join(HERE, "trip_error.png"))
+        delay_plot(run, os.path.join(HERE, "delay_overdrive.png"))
         startup_plot(run, os.path.join(HERE, "startup.png"))
         bias_plot(run, "ss_n40C_1v62", os.path.join(HERE, "bias_startup_ss.png"))
         pulse_plot(run, "ss_n40C_1v62", "rail_1v55_under", os.path.join(HERE, "pulse_rail_1v55_under_ss.png"))
