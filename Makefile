@@ -11,7 +11,7 @@ DRAWN     := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_grou
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test unit signoff deps cases lock clean layout layout-png signoff-head crossings plots
+.PHONY: sim test unit signoff deps cases lock clean layout layout-png signoff-head crossings plots capture flow
 
 # function bench at the typical corner, with the flags at each checkpoint
 sim:
@@ -42,6 +42,13 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 layout-png: layout
 	signoff extract signoff/head.toml $(DRAWN)
 	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(DRAWN:%=build/extracted/%.gds)
+
+# controller bench and reset test in Icarus, and its stock sky130hd flow
+capture:
+	signoff sim $(CONFIG) capture --corner $(CORNER)
+
+flow:
+	signoff sim $(CONFIG) flow --corner $(CORNER)
 
 # datasheet plots from the last whole sign-off run in build/signoff/nowsem
 plots:

@@ -77,9 +77,11 @@ the plan and the change alone, and simulated nothing.
      - major
      - The controller reports the lowest index and sets MULTI. The
        datasheet states the window.
-     - function bench, run B: two excursions 10 ns apart on two heads in
-       the same mode, in both orders. The controller's tie test is not
-       built yet and stands in signoff/pending.
+     - order bench: two excursions 10 ns apart on two heads in the same
+       mode, in both orders. capture bench (Icarus, head model): ties
+       inside the lockout window report the lowest index and MULTI (rows
+       capture_index and capture_bench), and the planted fault
+       capture_tie_priority (reversed priority) fails capture_index.
    * - 7
      - A clock or flag entering d_cosim through an adc_bridge with a gap
        between in_low and in_high reads X on a slow edge, and the counter
@@ -88,8 +90,11 @@ the plan and the change alone, and simulated nothing.
      - Clock and reset as XSPICE digital sources, flags through
        adc_bridge with in_low equal to in_high at half of VDDA, and the
        wrapper stops on any X or Z.
-     - Not run yet. The controller, its d_cosim wrapper and the reset test
-       (capture_reset) are not built and stand in signoff/pending.
+     - cosim bench at tt: clock and CPU interface from d_source, flags
+       through adc_bridge at half of VDDA, controller outputs through
+       dac_bridge and kit-device buffers, the wrapper halting the run on
+       any X or Z (rows cosim and cosim_checks, 0 errors in 161 checks).
+       The reset test prints capture.reset_unknowns (row capture_reset).
    * - 8
      - Four trip rows with 30 seeds at three corners on the whole top
        would exceed 30 minutes of CI on 8 cores.

@@ -108,12 +108,13 @@ module nowsem_capture (
 
     // The count restarts on every write, so CLR stays high for 32 cycles
     // after the last one and the heads only see EN, SEL and POL change
-    // under the clear.
+    // under the clear. It holds the cycles left after the current one,
+    // because CLR is already high in the cycle of the write.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
-            clear_count <= 6'(CLEAR_CYCLES);
+            clear_count <= 6'(CLEAR_CYCLES - 1);
         else if (write_config || write_clear)
-            clear_count <= 6'(CLEAR_CYCLES);
+            clear_count <= 6'(CLEAR_CYCLES - 1);
         else if (clear_count != 0)
             clear_count <= clear_count - 6'd1;
     end
@@ -162,7 +163,9 @@ module nowsem_capture (
     assign several = (flag_sync & (flag_sync - 4'd1)) != 4'd0;
 
     // Flags are only taken once the clear has been released, because the
-    // latches may still be resetting while CLR is high.
+    // latches may still be resetting while CLR is high. Two heads inside
+    // the lockout window can reach the synchronisers a cycle apart, so
+    // HEAD moves to the lowest latched index when MULTI is set later.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             event_seen <= 1'b0;
@@ -182,7 +185,8 @@ module nowsem_capture (
                 timestamp  <= counter;
             end
         end else if (several) begin
-            multi <= 1'b1;
+            multi      <= 1'b1;
+            event_head <= first_head;
         end
     end
 
