@@ -1,0 +1,391 @@
+Nowsem four-head droop and glitch monitor
+=========================================
+
+1. Design
+---------
+
+Nowsem watches up to four 1.8 V rails, or their local grounds, in the
+always-on domain of a SKY130 power-management chip and latches a flag
+when an input crosses its programmed threshold. Each of the four probe
+heads can be armed for undershoot or overshoot on its rail or on its
+ground. The analog core draws 17.7 uA with all four heads armed and runs
+from VDDA of 1.62 to 1.98 V over -40 to 85 C.
+
+Each head shifts its input into the comparator's range with a source
+follower and shifts its threshold reference through a replica follower
+of the same type and current density. Both followers see the same gate
+voltage at the trip point, so their VGS and its drift over process and
+temperature cancel there. The rail is shifted down by an NMOS follower
+and the ground up by an LVT PMOS follower, and only the selected pair is
+biased. A transmission-gate selector passes the selected pair to a
+complementary-input comparator whose output is always a clean logic
+level. An XOR with POL turns undershoot and overshoot into one rising
+trip signal, and a reset-dominant SR latch holds it as FLAG. A NOR of
+the four flags blocks the set path of every other head, so the first head
+to trip is the only one latched until the next clear. One beta-multiplier
+reference with start-up feeds all four heads.
+
+The event-capture controller synchronises the flags to a 10 MHz clock,
+stamps the first event with a 16-bit counter, records which head tripped
+and drives the heads' EN, SEL, POL and CLR.
+
+The signal path of one head and the shared blocks are shown below.
+
+.. code-block:: text
+
+    RAILk  --[NMOS follower]-------- RS --+
+    VREFHk --[NMOS replica ]-------- RR --+ selector   INS  +------------+ CMP +--------------+
+    LGNDk  --[LVT PMOS follower]---- GS --+ (SEL) --------- | comparator |-----| XOR POL, SR  |-- FLAGk
+    VREFLk --[LVT PMOS replica ]---- GR --+            INR  +------------+     | latch        |
+                                                                               +--------------+
+    beta-multiplier bias -- IBIASk --> head bias (selected pair only)   ENk, CLR, LOCKN
+    FLAG0..3 --> NOR4 lockout --> LOCKN (to every head), ANY
+    FLAG0..3 --> event-capture controller --> EN, SEL, POL, CLR, IRQ
+
+2. Pins
+-------
+
+The analog core has the pins in the next table. The sense and reference
+pins drive gates only, so a rail above VDDA or a ground below VSSA never
+reaches a junction or a switch.
+
+========================  =========  ====================================================
+Pin                       Direction  Function
+========================  =========  ====================================================
+VDDA, VSSA                supply     1.62 to 1.98 V always-on supply and its ground
+RAIL0..3                  input      monitored rails, 1.51 to 1.99 V
+LGND0..3                  input      monitored local grounds, -0.19 to 0.29 V
+VREFH0..3                 input      rail thresholds, 1.55 to 1.95 V
+VREFL0..3                 input      ground thresholds, -0.15 to 0.25 V
+EN0..3                    input      arms the head
+SEL0..3                   input      0 watches the rail, 1 the local ground
+POL0..3                   input      0 trips on a rise past the threshold, 1 on a fall
+CLR                       input      active high, clears every flag and dominates the latch
+FLAG0..3                  output     latched flags
+ANY                       output     OR of the flags
+========================  =========  ====================================================
+
+The controller's ports are given in the next table.
+
+========================  =========  ====================================================
+Port                      Direction  Function
+========================  =========  ====================================================
+clk                       input      10 MHz clock
+rst_n                     input      active-low reset, asserted asynchronously
+flag[3:0]                 input      FLAG0..3 of the core, asynchronous
+addr[3:0]                 input      register address
+wdata[15:0], we           input      write data and write strobe
+rdata[15:0]               output     read data of the addressed register
+en[3:0], sel[3:0],        output     head modes, to EN, SEL and POL of the core
+pol[3:0]
+clr                       output     to CLR of the core
+irq                       output     high while an event is held
+========================  =========  ====================================================
+
+3. Registers
+------------
+
+The controller's registers are listed in the next table. After reset all
+heads are armed on their rails for undershoot (EN = 1111, SEL = 0000,
+POL = 1111).
+
+=======  =========  ===============================================================
+Address  Register   Content
+=======  =========  ===============================================================
+0        CONFIG     EN in bits 3:0, SEL in bits 7:4, POL in bits 11:8
+1        CONTROL    writing 1 to bit 0 clears the heads and the event
+2        STATUS     EVENT bit 0, HEAD bits 2:1, synchronised FLAG bits 7:4,
+                    CLEARING bit 8, MULTI bit 9
+3        TIMESTAMP  counter value captured at the event
+4        COUNTER    16-bit count since the clear was released
+=======  =========  ===============================================================
+
+4. Electrical characteristics
+-----------------------------
+
+The next table gives the characteristics at the four sign-off corners:
+tt 27 C 1.80 V, ss -40 C 1.62 V, ff 85 C 1.98 V and ff 85 C 1.62 V.
+Every figure comes from the sign-off run named in section 7. The six
+leaf blocks of the head are simulated from their extracted layout, while
+the bias core, the lockout and the wires between blocks are schematic
+with estimated loads. Trip errors are the mean plus and minus three
+sigma over 30 fixed mismatch seeds, taken at the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss
+     - ff 1.98 V
+     - ff 1.62 V
+   * - Supply current, four heads armed and idle
+     - at most 22 uA at tt
+     - 17.67 uA
+     -
+     -
+     -
+   * - Peak supply current, one input held at its trip point
+     - at most 22 uA at tt
+     - 18.35 uA
+     - 12.74 uA
+     - 26.12 uA
+     - 24.69 uA
+   * - Trip error, rail 1.55 to 1.95 V, worst threshold
+     - within 30 mV
+     - -14.3 mV
+     - -18.0 mV
+     - -14.1 mV
+     - -14.1 mV
+   * - Trip error, ground -0.15 to 0.25 V, worst threshold
+     - within 30 mV
+     - -17.9 mV
+     - -17.3 mV
+     - -19.4 mV
+     - -19.3 mV
+   * - Trip-point change from -40 and 85 C against 27 C
+     - at most 12 mV
+     - 0.20 mV
+     - 0.20 mV
+     - 0.20 mV
+     - 0.10 mV
+   * - Worst delay, 300 ns excursion at 40 mV overdrive
+     - flag set at every corner
+     - 179.3 ns
+     - 199.6 ns
+     - 149.0 ns
+     - 140.7 ns
+   * - 300 ns excursions missed, 14 cases
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 100 ns excursions missed, 14 cases (stretch)
+     - none at tt
+     - 8
+     -
+     -
+     -
+   * - Bias within 5% after a 1, 10 or 100 us ramp
+     - at most 5 us
+     - 0.99 us
+     - 1.16 us
+     - 0.77 us
+     - 0.81 us
+   * - Heads armed after a 10 us ramp, clear until 15 us
+     - at most 20 us
+     - 15.005 us
+     - 15.005 us
+     - 15.005 us
+     - 15.005 us
+   * - False flags after a 150 mV VDDA step in 10 ns
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+
+The trip-point change is within two steps of the trip search's 0.1 mV
+resolution at every corner, because the replica follower cancels the
+follower's drift and the comparator is symmetrical at its nominal sizes.
+The drift row is taken without mismatch, as the specification states it.
+The peak current with an input resting at its trip point is held to
+22 uA at tt only. At ff 85 C it reaches 26.1 uA, which the system must
+allow for while a rail settles exactly at its threshold.
+
+The model of section 6 gives the delay at other overdrives and bias
+currents. Plots of the trip error over the threshold ranges, the
+start-up, the delay against overdrive and the drawn head are in
+section 8.
+
+5. Controller timing
+--------------------
+
+Each flag passes a two-stage synchroniser, so the timestamp falls zero
+to three cycles after the flag edge. The controller holds CLR for 32
+cycles (3.2 us) after reset, after every CONFIG write and after every
+clear written to CONTROL. A written configuration reaches EN, SEL and
+POL one cycle after the write, once CLR is already high. Flags are only
+taken while CLR is low. The counter restarts when the clear is released
+and wraps after 65536 cycles. When a second flag is seen while an event
+is held, MULTI is set and HEAD moves to the lowest latched index.
+
+The controller's figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Value
+     - Run
+   * - Timestamp after the flag edge, least and most
+     - 0 to 3 cycles
+     - 2 and 2 cycles
+     - capture bench, head model in Icarus
+   * - Events with a wrong head index
+     - none
+     - 0
+     - capture bench, head model in Icarus
+   * - Failed self-checks
+     - none
+     - 0
+     - capture bench, head model in Icarus
+   * - Output bits X or Z after reset
+     - none
+     - 0
+     - reset test in Icarus
+   * - Timestamp after the analog flag edge, four events
+     - 0 to 3 cycles
+     - 2 cycles
+     - cosim bench, RTL against the extracted head at tt
+   * - Errors against the expected sequence, 161 checks
+     - none
+     - 0
+     - cosim bench, RTL against the extracted head at tt
+   * - Routing violations and unrouted nets
+     - none
+     - 0
+     - flow bench, stock sky130hd flow
+   * - Worst setup slack, slow and fast Liberty corners, 5% derate
+     - at least 0
+     - 55.4 ns
+     - flow bench, stock sky130hd flow
+   * - Worst hold slack, slow and fast Liberty corners, 5% derate
+     - at least 0
+     - 0.093 ns
+     - flow bench, stock sky130hd flow
+
+6. Head model
+-------------
+
+model/nowsem_head_model.sv is a real-number model of one head for long
+runs and for the controller's testbench. The trip point is the reference
+plus a fitted offset for each mode (SEL, POL). The comparator's
+differential input is the follower gain times the input's distance past
+the trip point, and it moves toward that target at I / C, with one C for
+each follower and direction. The comparator integrates a charge at
+I tanh(Vod / (2 n Ut)) and decides where the charge crosses zero, then
+adds t0 for that output edge, so a constant overdrive from rest gives a
+delay of t0 + Q / (I tanh(Vod / (2 n Ut))). A fixed logic delay follows
+the XOR, set gating and latch.
+
+No fitted value is stored. The model bench simulates the followers, the
+comparator and the head on the netlist of the corner it runs at, fits
+the parameters, passes them to Icarus and compares the model with the
+extracted head at 40 mV overdrive. The parameters it fitted at tt are
+given in the next table.
+
+================================  ==================  ==================
+Parameter                         Rail or rising      Ground or falling
+================================  ==================  ==================
+Follower current I                1.41 uA             1.38 uA
+Follower C, rail (rise, fall)     392 fF              458 fF
+Follower C, ground (rise, fall)   383 fF              746 fF
+Follower gain                     0.851               0.996
+Comparator t0 (CMP rise, fall)    23.6 ns             31.1 ns
+Comparator Q (CMP rise, fall)     6.41 fC             7.83 fC
+Comparator I                      0.202 uA
+Comparator n                      0.73
+Logic delay                       0.63 ns
+Offsets, four modes               -0.15 to -0.24 mV
+================================  ==================  ==================
+
+The comparator fit has an rms error of 7.1% over overdrives of 15 to
+80 mV, three common modes and two bias currents. An n of 0.73 describes
+the shape of delay against overdrive rather than the input pair's slope
+factor alone. The next table compares the model with the extracted head
+at 40 mV overdrive, where the specification allows 20%.
+
+======================  ==============  ==============  ========
+Excursion               Extracted head  Model           Error
+======================  ==============  ==============  ========
+rail 1.55 V, under      135.9 ns        151.0 ns        +11.1%
+rail 1.95 V, over       100.1 ns        100.1 ns        +0.1%
+ground -0.15 V, under   179.3 ns        163.6 ns        -8.7%
+ground 0.25 V, over     125.7 ns        130.1 ns        +3.4%
+======================  ==============  ==============  ========
+
+7. Application rules
+--------------------
+
+EN, SEL and POL must change only while CLR is asserted, because a change
+glitches the head's trip signal. The controller obeys this rule by
+itself.
+
+Two heads that trip within the lockout delay can both latch, because
+there is no mutual exclusion element. The controller then reports the
+lowest index and sets MULTI. Without mismatch, an excursion on one head
+10 ns ahead of another names the earlier head at every corner. Over 10
+mismatch seeds at tt the delay from head to head spreads by up to
+35.1 ns, so only a lead of about 38 ns names the earlier head in every
+seed. Events closer than that must be treated as simultaneous.
+
+Thresholds must lie within 1.55 to 1.95 V on the rail and -0.15 to
+0.25 V on the ground, where the trip error is characterised. The
+references are driven through at most 10 kohm with 2 pF, and the sense
+pins through at most 100 ohm, as in every testbench.
+
+A rail that settles exactly at its threshold raises the supply current
+to 18.4 uA at tt and up to 26.1 uA at ff 85 C 1.98 V.
+
+8. Plots
+--------
+
+The plots are made by doc/plots/make_datasheet_plots.py from the
+sign-off run of section 9, except the layout picture, which
+doc/plots/make_layout_png.py draws from the extracted GDS of the six
+leaves.
+
+.. figure:: plots/trip_error.png
+
+   Trip error over the threshold ranges, mean and three sigma over 30
+   mismatch seeds at each corner (trip bench, extracted head).
+
+.. figure:: plots/delay_overdrive.png
+
+   Comparator delay against overdrive at two bias currents, extracted
+   comparator and fitted model, and the whole head's delay at 40 mV
+   (model bench, tt).
+
+.. figure:: plots/startup.png
+
+   Bias and FLAG0 during a 10 us VDDA ramp with the clear held until
+   15 us, at the four corners (startup bench, extracted head).
+
+.. figure:: plots/bias_startup_ss.png
+
+   Bias current after VDDA ramps of 1, 10 and 100 us at ss -40 C 1.62 V
+   (bias bench, schematic).
+
+.. figure:: plots/pulse_rail_1v55_under_ss.png
+
+   A 300 ns and a 100 ns undershoot 40 mV below the static trip point
+   of a 1.55 V rail threshold at ss -40 C 1.62 V (pulse bench, extracted
+   head). The 100 ns excursion is missed at this corner.
+
+.. figure:: plots/layout_head.png
+
+   The six drawn leaves of one head (Magic, from the kit's device
+   generators).
+
+9. Verification runs
+--------------------
+
+Every figure in sections 4 to 6 comes from one `.ci/run` in a fresh
+clone on 2026-12-24 (commit "Remove a patch backup", 16.8 minutes on 8
+cores). It ran `signoff run signoff/nowsem.toml` and
+`signoff run signoff/head.toml`. The sign-off ends SIGNOFF OPEN, because
+one project row stays unmet and listed: two heads 10 ns apart over 10
+mismatch seeds at tt latch the later head in 6 seeds (section 7). Two
+stretch rows are missed and gate nothing: 100 ns excursions at tt (8 of
+14 cases missed) and the trip-point supply current at every corner
+(26.1 uA at ff 85 C 1.98 V). The sign-off labels its rows "on the
+schematic" because the bias core and the lockout are never drawn, while
+the six leaves of each head are simulated from their extracted layout.
+The corner crossings (ss -40 C at 1.62 and 1.98 V with resistors and
+capacitors at their low extreme, ff 85 C at 1.62 and 1.98 V with them at
+their high extreme, and tt at -40 and 85 C) were run once outside CI on
+the schematic netlists, and the design notes give their table.

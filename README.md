@@ -11,6 +11,9 @@ complementary-input comparator, sets the polarity with an XOR and holds the
 flag in an SR latch. A NOR of the flags locks out every other head once one
 has tripped. One beta-multiplier reference with start-up biases all four
 heads. The monitor runs from VDDA of 1.62 to 1.98 V over -40 to 85 C.
+An event-capture controller in SystemVerilog stamps the first event, and
+a real-number model of the head serves its testbench and long runs. The
+datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -43,15 +46,16 @@ EN, SEL and POL must change only while CLR is asserted.
 ## 2. Results
 
 Every figure below comes from one `.ci/run` in a fresh clone with an empty
-HOME on 2026-12-24 (commit "Trip searches: sources take the bisection
-vector itself", 25.4 minutes on 8 cores), the run that the CI table in
-section 3 times. The six leaf blocks of the head (selector, head logic,
-both shifters, head bias and comparator) are simulated from their
-extracted layout in every bench. The bias core, the lockout and the wires
-between blocks stay schematic with estimated loads, so the column Netlist
-says "extracted head". Worst is the worst value over the corners that the
-row names. Trip errors are mean plus or minus three sigma over 30 fixed
-mismatch seeds at each of the four corners.
+HOME on 2026-12-24 (commit "Remove a patch backup", 16.8 minutes on
+8 cores), the run that the CI table in section 3 times. The six leaf
+blocks of the head (selector, head logic, both shifters, head bias and
+comparator) are simulated from their extracted layout in every bench.
+The bias core, the lockout and the wires between blocks stay schematic
+with estimated loads, so the column Netlist says "extracted head", while
+signoff's own report labels these rows "on the schematic" because two of
+their cells are schematic. Worst is the worst value over the corners
+that the row names. Trip errors are mean plus or minus three sigma over
+30 fixed mismatch seeds at each of the four corners.
 
 | Row | Bench | Limit | Worst | Corner of the worst | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -65,6 +69,7 @@ mismatch seeds at each of the four corners.
 | trip error, ground 0.25 V | trip | within 30 mV | -17.3 mV | ss_n40C_1v62 | extracted head | met |
 | trip error, eleven further thresholds (project rows) | trip | within 30 mV | -18.7 mV (ground -0.10 V) | ff_085C_1v62 | extracted head | met |
 | trip drift, -40 and 85 C against 27 C | tempco | at most 12 mV | 0.20 mV | ff_085C_1v98 | extracted head | met |
+| tempco bench's 27 C trip error (project row) | tempco | within 30 mV | -0.34 mV | ff_085C_1v98 | extracted head | met |
 | peak supply current, one input swept through its trip point (project row) | iq_trip | at most 22 uA at tt | 18.35 uA | tt_027C_1v80 | extracted head | met |
 | the same at every corner (stretch project row) | iq_trip | at most 22 uA | 26.12 uA | ff_085C_1v98 | extracted head | missed, gates nothing |
 | false flags after a 150 mV VDDA step (project row) | supply_step | 0 | 0 | every corner | extracted head | met |
@@ -76,9 +81,16 @@ mismatch seeds at each of the four corners.
 | two heads 10 ns apart, both orders (project row) | order | 0 | 0 | every corner | extracted head | met |
 | the same over 10 mismatch seeds (project row) | order | 0 | 2 bits in 6 of 10 seeds | tt_027C_1v80 | extracted head | unmet, pending |
 | 100 ns excursions missed at typical (stretch) | pulse | 0 | 8 of 14 | tt_027C_1v80 | extracted head | missed, gates nothing |
-| model delay agreement | model | within 20% | | | | built after this run |
-| controller latency, index, bench, reset | capture | | | | | not built |
-| controller flow violations and slack | flow | | | | | not built |
+| model delay at 40 mV against the extracted head | model | within 20% | +11.1% (rail 1.55 V under) | tt_027C_1v80 (only) | model and extracted head | met |
+| timestamp after the flag edge, least and most | capture | 0 to 3 cycles | 2 and 2 cycles | no corner | model and RTL | met |
+| events with a wrong head index | capture | 0 | 0 | no corner | model and RTL | met |
+| failed self-checks of the controller bench | capture | 0 | 0 | no corner | model and RTL | met |
+| output bits X or Z after reset | capture | 0 | 0 | no corner | RTL | met |
+| routing violations and unrouted nets | flow | 0 | 0 | slow and fast Liberty | routed controller | met |
+| worst setup slack, 5% derate, 10 MHz | flow | at least 0 | 55.4 ns | slow and fast Liberty | routed controller | met |
+| worst hold slack, 5% derate | flow | at least 0 | 0.093 ns | slow and fast Liberty | routed controller | met |
+| controller RTL against the transistors, errors (project row) | cosim | 0 | 0 | tt_027C_1v80 (only) | RTL and extracted head | met |
+| checks made in that run (project row) | cosim | at least 161 | 161 | tt_027C_1v80 (only) | RTL and extracted head | met |
 
 The worst 300 ns delays were 179.3 ns at tt_027C_1v80, 199.6 ns at
 ss_n40C_1v62, 149.0 ns at ff_085C_1v98 and 140.7 ns at ff_085C_1v62, of
@@ -86,18 +98,15 @@ which the follower's lag was at most 69.3, 81.4, 52.6 and 54.3 ns (pulse
 bench, from the input crossing the static trip point to FLAG at half of
 VDDA). Two heads excited 10 ns apart name the earlier head at every corner
 without mismatch, but over mismatch the head-to-head delay spread reaches
-35.1 ns, so a lead of about 38 ns is needed (doc/design_notes.rst). The
-design review findings and their tests are in doc/design_review.rst.
+35.1 ns, so a lead of about 38 ns is needed (doc/design_notes.rst). That
+row was measured once and analysed, and no circuit change was tried for
+it, so it stays unmet and listed in signoff/pending. The design review
+findings and their tests are in doc/design_review.rst.
 
-The event-capture controller's RTL also runs against the transistor top
-in the cosim bench, in Icarus Verilog inside ngspice through d_cosim, at
-tt_027C_1v80 only (project rows cosim and cosim_checks). The bench needs
-Icarus Verilog with its libvvp library and ngspice's ivlng interface.
-It is not yet part of the CI run above. Its last two runs by
-`signoff sim` at tt_027C_1v80, on the extracted head leaves and the RTL,
-took 2.2 and 1.8 minutes, and each compared 161 pins and register fields
-with no error, every TIMESTAMP falling 2 cycles after the analog flag
-edge.
+The controller's RTL runs against the transistor top in the cosim bench,
+in Icarus Verilog inside ngspice through d_cosim, at tt_027C_1v80. Its
+161 checks of FLAG pins and register fields found no error, and every
+TIMESTAMP fell 2 cycles after the analog flag edge.
 
 The drawn blocks are also judged alone in `signoff/head.toml`, on their
 extracted netlists, in the same CI run. It passed DRC and LVS for all six
@@ -112,24 +121,36 @@ cells and the block rows in the next table.
 | head bias unit current | at least 0.24 uA | 0.255 uA | ss_n40C_1v62 |
 | comparator delay at 34 mV overdrive | at most 200 ns | 138.2 ns | ss_n40C_1v62 |
 
-The planted faults were all caught in that run: a replica follower whose
-length breaks the equal current density (fails the pulse bench's trip
-row), a comparator PMOS tail drawn at L = 0.5 um instead of 2 um, so it mirrors at several times its ratio (fails the trip current row),
-and a crossed replica connection in the drawn selector (fails LVS).
+The planted faults were all caught in that run. The next table lists
+them with the row that each fails.
 
-Plots are in doc/plots. The layout picture of the six drawn leaves is made
-by `make layout-png` (doc/plots/make_layout_png.py). The pulse and bias
-start-up plots (doc/plots/make_plots.py) are older and show the first,
-schematic-only circuit.
+| Fault | Slip | Row it fails | Figure with the fault |
+|---|---|---|---|
+| replica_short_length | a rail replica follower whose length breaks the equal current density | tempco_trip | 66.0 mV at ff_085C_1v98 |
+| comparator_short_tail | comparator PMOS tail drawn at L = 0.5 um instead of 2 um | trip_current | 42.3 uA at tt_027C_1v80 |
+| capture_tie_priority | the controller's index search reversed, highest index wins a tie | capture_index | 5 events |
+| select_crossed_replica | the selector's replica connections crossed in its layout script | LVS of nowsem_select | mismatch |
+
+The comparator tail fault also moves the model: in one model bench run
+with it applied (outside CI), the comparator's fitted Q rose from 6.4 and
+7.8 fC to 12.4 and 12.6 fC, and the bench itself failed, because the
+comparator never made one falling decision at 15 mV.
+
+Plots are in doc/plots, made from the same run by `make plots`
+(doc/plots/make_datasheet_plots.py), and the layout picture of the six
+drawn leaves by `make layout-png` (doc/plots/make_layout_png.py).
 
 ## 3. Tools and set-up
 
 The project needs the sign-off command `signoff`, which is installed on
-this kind of machine together with ngspice 45, Magic, Netgen, KLayout and
-the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
-`signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending`, which lists every unmet row and every
-part not built yet.
+this kind of machine together with ngspice 45 (with its ivlng d_cosim
+interface), Icarus Verilog, Yosys, OpenROAD and its flow scripts in
+`$FLOW_HOME`, Magic, Netgen, KLayout and the SKY130 PDK under
+`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+sign-off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, which lists every unmet row and every part not built
+yet. Python needs pytest and numpy, which `.ci/run` and `make test`
+install, and matplotlib for `make plots`.
 
 On a fresh machine two commands do the whole set-up. The first two rows
 of the next table are those commands, and the others are further targets.
@@ -137,9 +158,12 @@ of the next table are those commands, and the others are further targets.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the function bench at the typical corner and prints which heads latched at each checkpoint |
-| `make test` | installs pytest if it is missing, runs the measurement tests, draws the layout, then runs the whole `signoff run` of `signoff/nowsem.toml` and of `signoff/head.toml` |
+| `make test` | installs pytest and numpy if they are missing, runs the unit tests, draws the layout, then runs the whole `signoff run` of `signoff/nowsem.toml` and of `signoff/head.toml` |
 | `make layout` | runs the Magic scripts in layout/ and writes the drawn cells into build/layout |
 | `make signoff-head` | draws the cells, then runs `signoff run signoff/head.toml` (DRC, LVS and the block rows on the extracted netlists) |
+| `make capture` | runs the controller's bench and reset test in Icarus |
+| `make flow` | runs the controller through the stock sky130hd flow (build/ only) |
+| `make plots` | writes the datasheet plots from the last whole sign-off run |
 | `make layout-png` | writes the picture of the six drawn leaves into doc/plots |
 | `make crossings` | runs each block's shortest bench at the corner crossings (outside CI, results in doc/design_notes.rst) |
 
@@ -152,24 +176,29 @@ The next table gives each bench's time in the CI run of section 2, as
 the longest single run at each corner in minutes. Runs share the 8 cores,
 so a run on an idle machine is shorter. Trip runs are the 30 mismatch
 samples of each corner, and order runs at tt include the 10 mismatch
-samples. The whole `.ci/run` took 25.4 minutes, of which the nowsem
-sign-off's benches took 14.6 minutes, its two circuit faults 10.1 minutes
-and the head configuration under a minute.
+samples. The whole `.ci/run` took 16.8 minutes, of which the nowsem
+sign-off's benches took 14.5 minutes, its three faults 1.6 minutes and
+the head configuration under a minute.
 
 | Bench | Runs | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | ff_085C_1v62 |
 |---|---|---|---|---|---|
-| iq | 1 | 0.4 | | | |
-| iq_trip | 4 | 1.3 | 2.1 | 1.3 | 1.5 |
-| pulse | 4 | 7.1 | 7.8 | 7.1 | 7.4 |
-| trip | 120 | 0.4 | 0.8 | 0.4 | 0.5 |
+| iq | 1 | 0.5 | | | |
+| iq_trip | 4 | 1.6 | 2.5 | 1.4 | 1.7 |
+| pulse | 4 | 6.2 | 6.9 | 6.4 | 6.3 |
+| trip | 120 | 0.4 | 0.7 | 0.4 | 0.4 |
 | tempco | 4 | 0.3 | 0.3 | 0.5 | 0.3 |
-| startup | 4 | 0.4 | 0.6 | 0.5 | 0.5 |
-| bias | 4 | 0.9 | 0.9 | 1.0 | 0.8 |
-| function | 4 | 1.6 | 1.4 | 1.3 | 1.5 |
-| order | 14 | 0.7 | 0.5 | 0.5 | 0.7 |
-| supply_step | 4 | 1.3 | 0.6 | 0.6 | 0.5 |
-| fault replica_short_length (pulse) | 4 | 8.5 | 9.9 | 8.4 | 8.2 |
-| fault comparator_short_tail (iq_trip) | 1 | 1.9 | | | |
+| startup | 4 | 0.5 | 0.4 | 0.5 | 0.5 |
+| bias | 4 | 0.8 | 0.9 | 0.9 | 0.9 |
+| function | 4 | 1.8 | 1.7 | 1.8 | 1.9 |
+| order | 14 | 0.6 | 0.6 | 0.5 | 0.6 |
+| supply_step | 4 | 0.7 | 0.5 | 0.5 | 0.4 |
+| model | 1 | 1.7 | | | |
+| cosim | 1 | 1.5 | | | |
+| capture (no corner) | 1 | under 0.1 | | | |
+| flow (no corner) | 1 | 2.6 | | | |
+| fault replica_short_length (tempco) | 4 | 0.3 | 0.3 | 0.4 | 0.2 |
+| fault comparator_short_tail (iq_trip) | 1 | 1.5 | | | |
+| fault capture_tie_priority (capture) | 1 | under 0.1 | | | |
 
 ## 4. Layout of the repository
 
@@ -178,8 +207,11 @@ and the head configuration under a minute.
 | circuits/ | one subcircuit a block, sizes explained beside the devices |
 | layout/ | Magic Tcl scripts that draw the leaf blocks from the kit's device generators, with their shared primitives in draw.tcl |
 | benches/ | plain ngspice decks, one a bench, and their shared fixtures |
-| nowsem_meas/ | trip point, delay, settling and worst-case extraction used by the benches |
+| nowsem_meas/ | trip point, delay, settling and worst-case extraction, the model fit, the command benches' drivers and the flow report reader |
+| rtl/ | event-capture controller |
+| model/ | real-number model of a head and of the four-head top |
+| flow/ | stock sky130hd flow settings and script for the controller |
 | tests/ | pytest tests of nowsem_meas, synthetic cases in tests/cases, planted faults in tests/faults |
 | signoff/ | configurations (nowsem.toml, head.toml), locked limits copies, pending list |
 | crossings/ | configuration of the corner-crossing runs |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes and plots |
