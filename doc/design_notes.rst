@@ -382,6 +382,18 @@ Two heads 10 ns apart over mismatch
   70 mV of overdrive, and no circuit here orders two heads more finely.
   The row stays unmet and listed.
 
+Likely source of the head-to-head spread (estimate, not yet tried)
+  An offset difference of 10 mV moves the crossing by only about 3 ns
+  at the follower's slew of about 3 mV/ns, so offsets alone do not
+  explain 35 ns. The local bias mirrors of nowsem_head_bias are LVT PMOS
+  of 0.42/8 um (3.4 um2). With the kit's pair coefficient of about
+  15.4 mV um their threshold mismatch is about 8 mV one sigma, which in
+  weak inversion gives roughly 20% of current mismatch between heads,
+  and the comparator's delay scales with 1 / I. Larger mirrors (for
+  example 0.84/16 um at the same ratio) would halve it, but they change
+  the drawn head bias and were not tried. The estimate is arithmetic on
+  the sizes in the netlist, not a simulation.
+
 1.7 Head model
 ~~~~~~~~~~~~~~
 
