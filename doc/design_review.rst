@@ -346,3 +346,98 @@ Magic, with the bias core and the lockout still schematic.
        startup bench shows every head armed with no false flag.
      - startup bench (startup_armed, startup_false_flags) at every
        corner.
+
+3. Review of the model, controller and d_cosim changes
+------------------------------------------------------
+
+The changes to the head model (slew in both directions, separate rising
+and falling comparator terms), the controller (configuration applied a
+cycle after the write, reset synchroniser) and the d_cosim bridging were
+reviewed against the specification and the plan alone. The reviewer's
+figures come from a scratch Python model of the changed equations, not
+from the project's benches. None of these findings has been fixed or
+tested yet, and each stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 29
+     - A pulse that just reaches the detection limit (rail 1.55 V,
+       122.8 to 123.6 ns wide) makes the model schedule a falling CMP
+       edge that lands after a later, earlier-landing rising edge, so
+       CMP sticks low and the flag is set again at every clear.
+     - major
+     - Open. Apply CMP edges in decision order and cancel a pending
+       opposite edge.
+     - None yet. A model unit test sweeping the pulse width across the
+       detection limit is proposed.
+   * - 30
+     - The two C values of the directions driven by the comparator's
+       kick on INR need the comparator in the follower runs. The
+       comparison covers only the four largest steps.
+     - major
+     - Open. The follower runs do carry the real selector and
+       comparator load, so the kick is inside them. Comparing all 14
+       pulse cases is not done.
+     - model bench (four cases, worst +11.1%).
+   * - 31
+     - The capture bench has no route to the fitted parameters and an
+       absent plusarg reads 0.
+     - major
+     - The model stops with $fatal when a parameter is unset or not
+       positive. The capture bench uses round bench settings, stated
+       as such, because its rows are measured from the flag edge.
+     - tests/test_model.py (unset parameters fail), capture bench.
+   * - 32
+     - Bias currents cannot be fitted jointly with C and Q.
+     - minor
+     - None needed. I is taken from the runs' operating points, not
+       fitted.
+     - model bench figures follow_i_* and compare_i_ua.
+   * - 33
+     - A CONFIG write while an event is held clears the heads but keeps
+       the old event, so a later head can be reported as MULTI with the
+       old index.
+     - major
+     - Open. Any CLR should clear the event as well.
+     - None yet. A capture bench sequence is proposed.
+   * - 34
+     - An asynchronous reset changes EN, SEL and POL in the same event
+       as CLR rises.
+     - minor
+     - Open. Defaults could be taken at the first clock edge.
+     - None yet.
+   * - 35
+     - The 16-bit counter wraps after 6.55 ms, so a late timestamp
+       aliases an early one.
+     - minor
+     - None. The specification asks for a 16-bit counter. The datasheet
+       states the wrap.
+     - capture bench (counter wrap).
+   * - 36
+     - The wrapper's $fatal fires 1 ns after an X, before the HALT bit
+       leaves Icarus with its 5 ns delay.
+     - minor
+     - Open. The end-to-end run with a forced X did stop ngspice with a
+       non-zero status, so the order has not failed in practice.
+     - One scratch d_cosim run with rdata forced to X (31 s, status 1).
+   * - 37
+     - The maximum time step is not bounded in every d_cosim bench.
+     - minor
+     - Only the cosim bench uses d_cosim, and its deck sets its step.
+     - cosim bench.
+   * - 38
+     - CPU lines changing at the rising clock edge race it.
+     - minor
+     - Open. The vector file's timing was not checked against this.
+     - None yet.
+   * - 39
+     - The clear length was stated as 33 cycles after a write.
+     - minor
+     - The RTL now holds CLR for exactly 32 cycles.
+     - capture bench (configuration write).
