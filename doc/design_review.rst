@@ -429,8 +429,10 @@ tested yet, and each stays open.
    * - 37
      - The maximum time step is not bounded in every d_cosim bench.
      - minor
-     - Only the cosim bench uses d_cosim, and its deck sets its step.
-     - cosim bench.
+     - Open. Only the cosim bench uses d_cosim. Its deck runs
+       tran 2n 26.6u with no maximum step, and whether ngspice then
+       holds every step to 2 ns was not checked.
+     - cosim bench (no time-reversal message in its last runs).
    * - 38
      - CPU lines changing at the rising clock edge race it.
      - minor
