@@ -341,6 +341,22 @@ Slow rising edge of the controller's pin buffers
   L = 1.5 um with the PMOS at about five times the NMOS width gave
   3.4 and 2.9 ns.
 
+Six-digit source values in the trip searches
+  The trip, tempco, pulse and iq_trip decks set each bisection point
+  with alter and a $& substitution, which keeps six significant digits.
+  At 1.65 V the points fell on a 10 uV grid, so a last bracket of
+  97.7 uV could read 100.0 uV, and the post-processing voided 23 of 120
+  trip runs in a CI run. The sources now take the vector itself (alter
+  vrail dc = middle), and the same trip runs pass.
+
+Controller clear and tie index
+  The first cut of the controller held CLR for 33 cycles after a write,
+  because CLR is already high in the write's own cycle, and named the
+  first head to reach the synchronisers even when a lower head latched
+  inside the lockout window a cycle later. The clear count now loads 31,
+  and HEAD moves to the lowest latched index when MULTI is set later
+  (capture bench, head model in Icarus).
+
 1.5 Layout
 ~~~~~~~~~~
 
