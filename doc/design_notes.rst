@@ -470,6 +470,21 @@ Run files of two decks
   the bench's run folder, so the second run overwrote the first's. Each
   deck now runs in a folder of its own.
 
+CMP edges out of order at the detection limit
+  The model passed each decision to CMP through a nonblocking
+  assignment delayed by the t0 of that edge, which acts as a transport
+  delay. An excursion that only just reached the detection limit made a
+  decision that reversed a few ns later. When the first edge had the
+  longer t0, the reversal's edge landed first, so CMP stayed tripped
+  and FLAG was set again at every clear. With round parameters
+  (t0 of 20 and 30 ns) this happened from the closed-form detection
+  limit to 0.4 to 1.4 ns past it, in every mode for one order of the
+  two t0 (model unit test, Icarus). CMP now follows through an inertial
+  delay with the t0 of each edge, so a new decision cancels a pending
+  opposite edge. FLAG is then first set 2.2 to 10.9 ns past the limit,
+  once a decision has lasted its own t0 (scratch sweep of the same
+  cases in 0.1 ns steps, Icarus).
+
 2. Corner crossings
 -------------------
 

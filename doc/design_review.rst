@@ -372,19 +372,31 @@ tested yet, and each stays open.
        edge that lands after a later, earlier-landing rising edge, so
        CMP sticks low and the flag is set again at every clear.
      - major
-     - Open. Apply CMP edges in decision order and cancel a pending
-       opposite edge.
-     - None yet. A model unit test sweeping the pulse width across the
-       detection limit is proposed.
+     - CMP follows the decision through an inertial delay with the t0
+       of each edge, so a new decision cancels a pending opposite edge
+       and the edges land in decision order. The model bench refuses a
+       run that leaves CMP off its idle level or FLAG set after a clear.
+     - tests/test_model.py (widths across the detection limit): four
+       modes, round parameters with the two t0 in both orders, lengths
+       from 1 ns short of the closed-form limit to 15 ns past it in
+       0.1 and 0.5 ns steps. It failed on the unfixed model in every
+       mode in one of the two orders, from the limit to 0.4 to 1.4 ns
+       past it, and passes on the fixed model (pytest, Icarus).
    * - 30
      - The two C values of the directions driven by the comparator's
        kick on INR need the comparator in the follower runs. The
        comparison covers only the four largest steps.
      - major
-     - Open. The follower runs do carry the real selector and
-       comparator load, so the kick is inside them. Comparing all 14
-       pulse cases is not done.
-     - model bench (four cases, worst +11.1%).
+     - The follower runs do carry the real selector and comparator
+       load, so the kick is inside them. The model bench now compares
+       all 14 cases of the pulse bench (both ends of each threshold
+       range in every mode, and the hand-over band), with each mode's
+       offset the mean over its cases.
+     - model bench at tt_027C_1v80 (signoff sim, model against the
+       extracted head, 98 s on two cores): errors from -13.3% (ground
+       -0.15 V over) to +11.1% (rail 1.55 V under). The model is faster
+       in every case that starts 100 mV inside its threshold (-1.3 to
+       -13.3%).
    * - 31
      - The capture bench has no route to the fitted parameters and an
        absent plusarg reads 0.

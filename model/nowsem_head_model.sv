@@ -4,32 +4,7 @@
 `timescale 1ns / 1ps
 
 module nowsem_head_model #(
-    // trip point offsets referred to the input, V, one a mode
-    parameter real OFFSET_RAIL_RISE     = 0.0,
-    parameter real OFFSET_RAIL_FALL     = 0.0,
-    parameter real OFFSET_GROUND_RISE   = 0.0,
-    parameter real OFFSET_GROUND_FALL   = 0.0,
-
-    // shifted pair: slews at I / C, C for each follower and direction
-    parameter real FOLLOW_I_RAIL        = 0.0,    // A
-    parameter real FOLLOW_I_GROUND      = 0.0,    // A
-    parameter real FOLLOW_C_RAIL_RISE   = 0.0,    // F
-    parameter real FOLLOW_C_RAIL_FALL   = 0.0,    // F
-    parameter real FOLLOW_C_GROUND_RISE = 0.0,    // F
-    parameter real FOLLOW_C_GROUND_FALL = 0.0,    // F
-    parameter real GAIN_RAIL            = 0.0,
-    parameter real GAIN_GROUND          = 0.0,
-
-    // comparator: t0 + Q / (I tanh(Vod / (2 n Ut))) for each CMP edge
-    parameter real COMPARE_T0_RISE      = 0.0,    // s
-    parameter real COMPARE_T0_FALL      = 0.0,    // s
-    parameter real COMPARE_Q_RISE       = 0.0,    // C
-    parameter real COMPARE_Q_FALL       = 0.0,    // C
-    parameter real COMPARE_I            = 0.0,    // A
-    parameter real COMPARE_N            = 0.0,
-
-    parameter real LOGIC_DELAY          = 0.0,    // s
-    parameter real TEMPERATURE          = 300.15, // K
+`include "nowsem_head_parameters.svh"
     parameter real STEP                 = 1.0     // ns
 ) (
     input  real  rail,
@@ -101,7 +76,7 @@ module nowsem_head_model #(
     real  capacitance;
     logic settled;
     logic cmp_decided;
-    logic cmp;
+    wire  cmp;
 
     initial begin
         #(STEP);
@@ -153,8 +128,11 @@ module nowsem_head_model #(
         end
     end
 
-    always @(cmp_decided)
-        cmp <= #((cmp_decided ? COMPARE_T0_RISE : COMPARE_T0_FALL) * 1.0e9) cmp_decided;
+    // CMP takes each decision after that edge's t0. The delay is
+    // inertial, so a new decision cancels a pending opposite edge,
+    // because with transport delays a short decision's slower edge
+    // could land after its reversal and leave CMP tripped.
+    assign #(COMPARE_T0_RISE * 1.0e9, COMPARE_T0_FALL * 1.0e9) cmp = cmp_decided;
 
     // ------------------------------------------------------------------
     // Polarity, set gating and latch

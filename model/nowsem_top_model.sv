@@ -4,27 +4,8 @@
 `timescale 1ns / 1ps
 
 module nowsem_top_model #(
-    parameter real OFFSET_RAIL_RISE     = 0.0,
-    parameter real OFFSET_RAIL_FALL     = 0.0,
-    parameter real OFFSET_GROUND_RISE   = 0.0,
-    parameter real OFFSET_GROUND_FALL   = 0.0,
-    parameter real FOLLOW_I_RAIL        = 0.0,
-    parameter real FOLLOW_I_GROUND      = 0.0,
-    parameter real FOLLOW_C_RAIL_RISE   = 0.0,
-    parameter real FOLLOW_C_RAIL_FALL   = 0.0,
-    parameter real FOLLOW_C_GROUND_RISE = 0.0,
-    parameter real FOLLOW_C_GROUND_FALL = 0.0,
-    parameter real GAIN_RAIL            = 0.0,
-    parameter real GAIN_GROUND          = 0.0,
-    parameter real COMPARE_T0_RISE      = 0.0,
-    parameter real COMPARE_T0_FALL      = 0.0,
-    parameter real COMPARE_Q_RISE       = 0.0,
-    parameter real COMPARE_Q_FALL       = 0.0,
-    parameter real COMPARE_I            = 0.0,
-    parameter real COMPARE_N            = 0.0,
-    parameter real LOGIC_DELAY          = 0.0,
-    parameter real LOCKOUT_DELAY        = 0.0,    // s, NOR4 and inverter
-    parameter real TEMPERATURE          = 300.15
+`include "nowsem_head_parameters.svh"
+    parameter real LOCKOUT_DELAY        = 0.0     // s, NOR4 and inverter
 ) (
     input  real        rail0, rail1, rail2, rail3,
     input  real        lgnd0, lgnd1, lgnd2, lgnd3,
@@ -43,38 +24,25 @@ module nowsem_top_model #(
     // ------------------------------------------------------------------
     // Heads
     // ------------------------------------------------------------------
-    `define NOWSEM_HEAD_PARAMETERS .OFFSET_RAIL_RISE(OFFSET_RAIL_RISE), .OFFSET_RAIL_FALL(OFFSET_RAIL_FALL), \
-        .OFFSET_GROUND_RISE(OFFSET_GROUND_RISE), .OFFSET_GROUND_FALL(OFFSET_GROUND_FALL), \
-        .FOLLOW_I_RAIL(FOLLOW_I_RAIL), .FOLLOW_I_GROUND(FOLLOW_I_GROUND), \
-        .FOLLOW_C_RAIL_RISE(FOLLOW_C_RAIL_RISE), .FOLLOW_C_RAIL_FALL(FOLLOW_C_RAIL_FALL), \
-        .FOLLOW_C_GROUND_RISE(FOLLOW_C_GROUND_RISE), .FOLLOW_C_GROUND_FALL(FOLLOW_C_GROUND_FALL), \
-        .GAIN_RAIL(GAIN_RAIL), .GAIN_GROUND(GAIN_GROUND), \
-        .COMPARE_T0_RISE(COMPARE_T0_RISE), .COMPARE_T0_FALL(COMPARE_T0_FALL), \
-        .COMPARE_Q_RISE(COMPARE_Q_RISE), .COMPARE_Q_FALL(COMPARE_Q_FALL), \
-        .COMPARE_I(COMPARE_I), .COMPARE_N(COMPARE_N), \
-        .LOGIC_DELAY(LOGIC_DELAY), .TEMPERATURE(TEMPERATURE)
-
-    nowsem_head_model #(`NOWSEM_HEAD_PARAMETERS) head0 (
+    nowsem_head_model #(`NOWSEM_HEAD_OVERRIDES) head0 (
         .rail(rail0), .lgnd(lgnd0), .vrefh(vrefh0), .vrefl(vrefl0),
         .en(en[0]), .sel(sel[0]), .pol(pol[0]), .clr(clr), .lockn(lockn), .flag(flag[0])
     );
 
-    nowsem_head_model #(`NOWSEM_HEAD_PARAMETERS) head1 (
+    nowsem_head_model #(`NOWSEM_HEAD_OVERRIDES) head1 (
         .rail(rail1), .lgnd(lgnd1), .vrefh(vrefh1), .vrefl(vrefl1),
         .en(en[1]), .sel(sel[1]), .pol(pol[1]), .clr(clr), .lockn(lockn), .flag(flag[1])
     );
 
-    nowsem_head_model #(`NOWSEM_HEAD_PARAMETERS) head2 (
+    nowsem_head_model #(`NOWSEM_HEAD_OVERRIDES) head2 (
         .rail(rail2), .lgnd(lgnd2), .vrefh(vrefh2), .vrefl(vrefl2),
         .en(en[2]), .sel(sel[2]), .pol(pol[2]), .clr(clr), .lockn(lockn), .flag(flag[2])
     );
 
-    nowsem_head_model #(`NOWSEM_HEAD_PARAMETERS) head3 (
+    nowsem_head_model #(`NOWSEM_HEAD_OVERRIDES) head3 (
         .rail(rail3), .lgnd(lgnd3), .vrefh(vrefh3), .vrefl(vrefl3),
         .en(en[3]), .sel(sel[3]), .pol(pol[3]), .clr(clr), .lockn(lockn), .flag(flag[3])
     );
-
-    `undef NOWSEM_HEAD_PARAMETERS
 
     // ------------------------------------------------------------------
     // Lockout

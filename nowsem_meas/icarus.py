@@ -79,7 +79,8 @@ def simulate(work, name, sources):
             raise IcarusError(f"{source}: no such file")
     image = os.path.join(work, f"{name}.vvp")
     compiled = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", image]
+        [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-I", os.path.join(ROOT, "model"),
+         "-o", image]
         + [os.path.join(ROOT, source) for source in sources],
         capture_output=True, text=True)
     if compiled.returncode != 0:

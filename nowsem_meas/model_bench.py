@@ -24,13 +24,24 @@ EDGE = 10e-9
 # ------------------------------------------------------------------
 # cases: name, SEL, POL, threshold, idle level
 # ------------------------------------------------------------------
-# Each mode at the end of its threshold range farthest from the idle
-# level, so the follower's full slew is in the slew-limited cases.
+# The pulse bench's cases: both ends of each threshold range in every
+# mode, then the comparator's hand-over band. An excursion starts from
+# the nominal level, or 100 mV inside a threshold that lies past it.
 CASES = (
-    ("rail_1v55_under", 0, 1, 1.55, 1.80),
-    ("rail_1v95_over",  0, 0, 1.95, 1.80),
+    ("rail_1v55_under", 0, 1, 1.55,  1.80),
+    ("rail_1v55_over",  0, 0, 1.55,  1.45),
+    ("rail_1v95_under", 0, 1, 1.95,  2.05),
+    ("rail_1v95_over",  0, 0, 1.95,  1.80),
     ("gnd_m0v15_under", 1, 1, -0.15, 0.0),
-    ("gnd_0v25_over",   1, 0, 0.25, 0.0),
+    ("gnd_m0v15_over",  1, 0, -0.15, -0.25),
+    ("gnd_0v25_under",  1, 1, 0.25,  0.35),
+    ("gnd_0v25_over",   1, 0, 0.25,  0.0),
+    ("rail_1v58_under", 0, 1, 1.58,  1.80),
+    ("rail_1v58_over",  0, 0, 1.58,  1.48),
+    ("gnd_0v00_under",  1, 1, 0.0,   0.10),
+    ("gnd_0v00_over",   1, 0, 0.0,   -0.10),
+    ("gnd_0v05_under",  1, 1, 0.05,  0.15),
+    ("gnd_0v05_over",   1, 0, 0.05,  0.0),
 )
 
 # head excursion: clear released at 1.01 us, edge at 1.5 us, 300 ns
@@ -349,11 +360,24 @@ def measure_head(env, case, half):
     return {"trip": trip, "level": level, "delay": latency, "logic": t_flag - t_cmp}
 
 
+def mode_offsets(errors):
+    """Mean trip error of each mode (SEL, POL) from (sel, pol, error)
+    of every case. Every mode must have a case."""
+    groups = {(sel, pol): [] for sel in (0, 1) for pol in (0, 1)}
+    for sel, pol, error in errors:
+        groups[(sel, pol)].append(error)
+    for mode, values in groups.items():
+        if not values:
+            raise MeasureError(f"no head case in mode SEL {mode[0]}, POL {mode[1]}")
+    return {mode: sum(values) / len(values) for mode, values in groups.items()}
+
+
 # ------------------------------------------------------------------
 # head model in Icarus
 # ------------------------------------------------------------------
 MODEL_STEP_NS = 0.1
 FLAG_LINE = re.compile(r"^model_flag (\S+)(?: (\S+))?$")
+STATE_LINE = re.compile(r"^model_(cmp_end|flag_after_clear) ([01xz])$")
 
 
 def model_parameters(follower, comparator, compare_i, offsets, logic, celsius):
@@ -384,7 +408,7 @@ def model_parameters(follower, comparator, compare_i, offsets, logic, celsius):
 
 def compile_model(folder, parameters):
     os.makedirs(folder, exist_ok=True)
-    command = ["iverilog", "-g2012", "-o", "head_model.vvp"]
+    command = ["iverilog", "-g2012", "-I", MODEL, "-o", "head_model.vvp"]
     for name, value in parameters.items():
         command += ["-P", f"head_model_tb.{name}={value:.12g}"]
     command += [os.path.join(BENCHES, "head_model_tb.sv"),
@@ -396,23 +420,64 @@ def compile_model(folder, parameters):
         raise MeasureError(f"iverilog failed: {done.stderr.strip()}")
 
 
-def model_flag_time(folder, sel, pol, threshold, idle, level):
-    """FLAG's rise in the model, in seconds, for one excursion."""
+def read_model_output(text):
+    """The testbench's lines: every model_flag line as a (word, value)
+    pair, CMP once the input is back and FLAG after the clear that
+    follows, each as 0, 1, x or z."""
+    flags = []
+    states = {}
+    for line in text.splitlines():
+        flag = FLAG_LINE.match(line)
+        state = STATE_LINE.match(line)
+        if flag:
+            flags.append(flag.groups())
+        elif state:
+            if state.group(1) in states:
+                raise MeasureError(f"vvp printed model_{state.group(1)} twice")
+            states[state.group(1)] = state.group(2)
+    for name in ("cmp_end", "flag_after_clear"):
+        if name not in states:
+            raise MeasureError(f"vvp printed no model_{name} line")
+    return {"flags": flags, "cmp_end": states["cmp_end"],
+            "flag_after_clear": states["flag_after_clear"]}
+
+
+def model_run(folder, sel, pol, threshold, idle, level, length=None):
+    """One excursion through the model, length seconds from edge to
+    edge (the testbench's 300 ns if None)."""
     command = ["vvp", "-n", "head_model.vvp", f"+sel={sel}", f"+pol={pol}",
                f"+threshold={threshold:.12g}", f"+idle={idle:.12g}", f"+level={level:.12g}"]
+    if length is not None:
+        command.append(f"+length={length * 1e9:.12g}")
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError(f"vvp failed: {(done.stdout + done.stderr).strip()}")
-    flags = [FLAG_LINE.match(line) for line in done.stdout.splitlines()]
-    flags = [match for match in flags if match]
-    if len(flags) != 1:
-        raise MeasureError(f"vvp printed {len(flags)} model_flag lines")
-    word, value = flags[0].groups()
+    return read_model_output(done.stdout)
+
+
+def flag_time(run, pol):
+    """FLAG's one rise in seconds. The excursion must also leave CMP at
+    its idle level, which is POL, and FLAG low after a clear."""
+    if len(run["flags"]) != 1:
+        raise MeasureError(f"vvp printed {len(run['flags'])} model_flag lines")
+    word, value = run["flags"][0]
     if word == "none":
         raise MeasureError("the model missed the excursion")
     if word == "early":
         raise MeasureError(f"the model set FLAG before the excursion, at {value} ns")
-    return float(word) * 1e-9
+    if run["cmp_end"] != str(pol):
+        raise MeasureError(f"the model's CMP ends at {run['cmp_end']}, not at its idle level {pol}")
+    if run["flag_after_clear"] != "0":
+        raise MeasureError(f"the model's FLAG is {run['flag_after_clear']} after a clear")
+    try:
+        return float(word) * 1e-9
+    except ValueError:
+        raise MeasureError(f"model_flag {word!r} is not a time") from None
+
+
+def model_flag_time(folder, sel, pol, threshold, idle, level):
+    """FLAG's rise in the model, in seconds, for one excursion."""
+    return flag_time(model_run(folder, sel, pol, threshold, idle, level), pol)
 
 
 def model_delay(folder, case, head, trip):
@@ -442,7 +507,7 @@ def run(env):
     comparator, comparator_rms = fit.fit_comparator(points, fit.thermal_voltage(celsius))
     write_comparator_points(env, points, comparator, fit.thermal_voltage(celsius))
     heads = {case[0]: measure_head(env, case, half) for case in CASES}
-    offsets = {(case[1], case[2]): heads[case[0]]["trip"] - case[3] for case in CASES}
+    offsets = mode_offsets([(case[1], case[2], heads[case[0]]["trip"] - case[3]) for case in CASES])
     logic = sum(head["logic"] for head in heads.values()) / len(heads)
 
     parameters = model_parameters(follower, comparator, compare_i, offsets, logic, celsius)

@@ -178,7 +178,7 @@ def delay_plot(run, output):
     right.bar([p + 0.2 for p in positions], [head[f"{c}_model_delay_ns"] for c in cases],
               width=0.4, label="model")
     right.set_xticks(list(positions))
-    right.set_xticklabels([c.replace("_", " ") for c in cases], fontsize=6)
+    right.set_xticklabels([c.replace("_", " ") for c in cases], fontsize=6, rotation=60, ha="right")
     right.set_ylabel("delay at 40 mV overdrive (ns)")
     right.set_title("whole head, 300 ns excursion", fontsize=8)
     right.legend(fontsize=6)
