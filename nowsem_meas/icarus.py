@@ -18,7 +18,7 @@ RUNS = (
      ("latency_min_cycles", "latency_max_cycles", "index_errors", "failures"),
      "capture bench finished"),
     ("reset", ["benches/capture/nowsem_capture_reset.sv"] + CONTROLLER,
-     ("reset_unknowns",),
+     ("reset_unknowns", "reset_mode_errors"),
      "reset test finished"),
 )
 

@@ -94,7 +94,10 @@ module nowsem_capture (
         end
     end
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    // Reset synchronously, at the first clock edge under reset. CLR is
+    // set at once by the reset, so the heads see the modes change only
+    // once CLR is already high, as after a write.
+    always_ff @(posedge clk) begin
         if (!reset_n) begin
             en  <= EN_RESET;
             sel <= SEL_RESET;
