@@ -154,6 +154,20 @@ module nowsem_capture_bench;
                   $sformatf("EN, SEL or POL changed to %b %b %b without CLR already high", en, sel, pol));
 
     // ------------------------------------------------------------------
+    // CPU lines move only at falling clock edges
+    // ------------------------------------------------------------------
+    // Falling edges lie on whole periods, so the check needs neither the
+    // clock nor an order between processes woken in one time step.
+    int cpu_moves = 0;
+
+    always @(addr or wdata or we) begin
+        cpu_moves++;
+        check($realtime == PERIOD * $floor($realtime / PERIOD),
+              $sformatf("CPU lines changed %0.3f ns after a falling clock edge",
+                        $realtime - PERIOD * $floor($realtime / PERIOD)));
+    end
+
+    // ------------------------------------------------------------------
     // Bus
     // ------------------------------------------------------------------
     task automatic write(input logic [3:0] address, input logic [15:0] value);
@@ -424,6 +438,7 @@ module nowsem_capture_bench;
 
     initial begin
         logic [15:0] value;
+        logic [15:0] held;
         real         released;
 
         for (int head = 0; head < 4; head++) begin
@@ -504,6 +519,25 @@ module nowsem_capture_bench;
         judge_quiet("excursion during a configuration write");
         single(1, 50.0);
 
+        // an event held through a CONFIG write, then another head alone
+        start_at_phase(50.0);
+        excursion(0, RAIL_UNDER);
+        #(EXCURSION + 2 * EDGE + 400.0);
+        judge(4'b0001, "head 0 held before a CONFIG write");
+        read(ADDR_TIMESTAMP, held);
+        configure(4'b1111, RAIL_UNDER);
+        judge_quiet("head 0's event after a CONFIG write");
+        cycles(20);
+        start_at_phase(25.0);
+        excursion(2, RAIL_UNDER);
+        #(EXCURSION + 2 * EDGE + 400.0);
+        judge(4'b0100, "head 2 after a CONFIG write cleared head 0");
+        read(ADDR_TIMESTAMP, value);
+        check(value != held && 16'(value - flag_count[2]) <= 16'd3,
+              $sformatf("TIMESTAMP %0d after a CONFIG write, %0d held before it, count %0d at the flag edge",
+                        value, held, flag_count[2]));
+        clear();
+
         // writes that must not clear
         write(ADDR_CONTROL, 16'h0000);
         write(ADDR_STATUS, 16'hFFFF);
@@ -544,6 +578,7 @@ module nowsem_capture_bench;
 
         // figures
         check(events > 0, "no event was stamped");
+        check(cpu_moves > 100, $sformatf("only %0d changes of the CPU lines", cpu_moves));
         $display("time from the flag edge to IRQ: %0.3f to %0.3f cycles",
                  wait_min / PERIOD, wait_max / PERIOD);
         $display("events stamped: %0d", events);
