@@ -49,16 +49,22 @@ module capture_cosim (
     // Stop on an unknown output
     // ------------------------------------------------------------------
     // Outputs are judged from the first clock edge under reset, once the
-    // reset has acted. HALT stops ngspice's transient; Icarus ends 1 ns
-    // later, so that the bit reaches ngspice first.
+    // reset has acted. HALT stops ngspice's transient. Icarus ends only
+    // after d_cosim's 5 ns output delay, half the bridge's 1 ns edge and
+    // more than one 2 ns step of the deck, so that HALT always reaches
+    // ngspice before Icarus stops.
+    localparam real HALT_WAIT = 10.0;   // ns
+
     initial begin
         wait (rst_n === 1'b0);
         @(posedge clk);
         #1 armed = 1'b1;
     end
 
+    // The outputs are reduced by XOR, because Icarus 13's $isunknown kept
+    // reading this concatenation as unknown after its bits had settled.
     always @* begin
-        if (armed && !halt && $isunknown({clr, en, sel, pol, irq, rdata})) begin
+        if (armed && !halt && (^{clr, en, sel, pol, irq, rdata}) === 1'bx) begin
             halt = 1'b1;
             $display("capture_cosim: X or Z output at %0.1f ns: clr %b en %b sel %b pol %b irq %b rdata %b",
                      $realtime, clr, en, sel, pol, irq, rdata);
@@ -67,7 +73,7 @@ module capture_cosim (
 
     initial begin
         wait (halt);
-        #1 $fatal(1, "capture_cosim: run stopped on an unknown output");
+        #(HALT_WAIT) $fatal(1, "capture_cosim: run stopped on an unknown output at %0.1f ns", $realtime);
     end
 
 endmodule

@@ -146,13 +146,21 @@ aread [rdata_d0 rdata_d1 rdata_d2 rdata_d3 rdata_d4 rdata_d5 rdata_d6 rdata_d7
 .save v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 .save v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
 
+* The largest step is held to 2 ns, under the 5 ns output delay. HALT
+* stops the transient and the script then quits with status 1, because
+* the wrapper's later $fatal would leave ngspice's status at 0.
 .control
 set num_threads=1
 stop when v(halt) > 0.5
-tran 2n 26.6u
+tran 2n 26.6u 0 2n
 wrdata cosim.txt v(flag0) v(flag1) v(flag2) v(flag3) v(clr) v(halt)
 + v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
+let halted = vecmax(v(halt))
+if halted gt 0.5
+  echo "cosim: stopped on HALT"
+  quit 1
+end
 echo "cosim: transient done"
 .endc
 .end

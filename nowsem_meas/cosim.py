@@ -18,6 +18,7 @@ PERIOD     = 100e-9         # 10 MHz
 FIRST_EDGE = 50e-9          # rising edges at FIRST_EDGE + k PERIOD
 SAMPLE     = 40e-9          # read data taken 10 ns before the next rising edge
 END        = 26.6e-6        # length of the deck's transient
+MAX_STEP   = 2e-9           # the deck's largest time step, under the 5 ns output delay
 
 CONFIG    = 0
 CONTROL   = 1
@@ -164,6 +165,33 @@ def vector_lines(sequence, end=END):
     return lines
 
 
+def cpu_line_errors(lines):
+    """Times at which the write strobe, address or write data change
+    other than half a period from the nearest rising clock edge."""
+    rises, changes = [], []
+    clock, cpu = None, None
+    for line in lines:
+        if line.startswith("*"):
+            continue
+        words = line.split()
+        if len(words) != 24:
+            raise MeasureError(f"vector line {line!r} does not hold a time and 23 states")
+        when = float(words[0])
+        if clock == "0s" and words[1] == "1s":
+            rises.append(when)
+        if cpu is not None and words[3:] != cpu:
+            changes.append(when)
+        clock, cpu = words[1], words[3:]
+    if not rises or not changes:
+        raise MeasureError("the vectors hold no rising clock edge or no change of the CPU lines")
+    errors = []
+    for when in changes:
+        nearest = min(abs(when - rise) for rise in rises)
+        if abs(nearest - PERIOD / 2) > 1e-12:
+            errors.append(when)
+    return errors
+
+
 def pwl(idle, level, starts):
     points = [(0.0, idle)]
     for start in sorted(starts):
@@ -223,6 +251,16 @@ def register(data, when):
 def status_fields(value):
     return {"event": value & 1, "head": (value >> 1) & 3, "flags": (value >> 4) & 0xF,
             "clearing": (value >> 8) & 1, "multi": (value >> 9) & 1}
+
+
+def largest_step(t):
+    """Longest interval between two time points of a run."""
+    if len(t) < 2:
+        raise MeasureError("the run holds fewer than two time points")
+    steps = [b - a for a, b in zip(t, t[1:])]
+    if min(steps) <= 0:
+        raise MeasureError("the run's time points do not increase")
+    return max(steps)
 
 
 def flag_bits(data, when, half):
@@ -427,7 +465,11 @@ def run():
         raise MeasureError("iverilog failed:\n" + compiled.stdout + compiled.stderr)
 
     # stimulus and deck
-    write_lines(os.path.join(folder, "vectors.txt"), vector_lines(sequence))
+    vectors = vector_lines(sequence)
+    late = cpu_line_errors(vectors)
+    if late:
+        raise MeasureError(f"CPU lines change away from the falling clock edge at {late[0] * 1e9:.1f} ns")
+    write_lines(os.path.join(folder, "vectors.txt"), vectors)
     write_lines(os.path.join(folder, "sequence.spice"), stimulus_lines(sequence))
     write_lines(os.path.join(folder, "run.sp"),
                 deck_lines(root, folder, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"]))
@@ -445,6 +487,10 @@ def run():
         raise MeasureError("the run failed:\n  " + "\n  ".join(problems))
 
     data = read_wrdata(os.path.join(folder, "cosim.txt"), NODES)
+    step = largest_step(data["time"])
+    if step > MAX_STEP * (1 + 1e-6):
+        raise MeasureError(f"a time step of {step * 1e9:.3f} ns, over the deck's {MAX_STEP * 1e9:.0f} ns")
+    print(f"largest time step: {step * 1e9:.3f} ns")
     result = judge(data, sequence, vdd)
     for line in result.lines:
         print(line)

@@ -142,6 +142,33 @@ def test_vectors_clock_reset_and_write(sequence):
     assert all(len(row) == 23 for row in rows.values())
 
 
+def test_cpu_lines_change_half_a_period_from_rising_edges(sequence):
+    assert cosim.cpu_line_errors(cosim.vector_lines(sequence)) == []
+
+
+def test_cpu_lines_at_rising_edges_are_found(sequence):
+    lines = cosim.vector_lines(sequence)
+    rows = [line.split() for line in lines[1:]]
+    late = [lines[0], " ".join(rows[0])]
+    for before, row in zip(rows, rows[1:]):
+        late.append(" ".join(row[:3] + before[3:]))
+    changes = sum(before[3:] != row[3:] for before, row in zip(rows, rows[1:]))
+    errors = cosim.cpu_line_errors(late)
+    assert errors[0] == pytest.approx(850e-9)
+    assert len(errors) == changes > 20
+
+
+@pytest.mark.parametrize("change", ["drop", "no_clock"])
+def test_garbled_vectors_fail(sequence, change):
+    lines = cosim.vector_lines(sequence)
+    if change == "drop":
+        lines[5] = lines[5].rsplit(" ", 1)[0]
+    else:
+        lines = [lines[0]] + [line.split(" ", 1)[0] + " 0s " + line.split(" ", 2)[2] for line in lines[1:]]
+    with pytest.raises(MeasureError):
+        cosim.cpu_line_errors(lines)
+
+
 def test_stimulus_drives_only_the_watched_pin(sequence):
     lines = cosim.stimulus_lines(sequence)
     by_name = {line.split()[0]: line for line in lines[1:]}
@@ -162,6 +189,18 @@ def test_status_fields_known_answer():
     assert fields == {"event": 1, "head": 2, "flags": 5, "clearing": 0, "multi": 1}
     fields = cosim.status_fields(0b01_1000_0110)
     assert fields == {"event": 0, "head": 3, "flags": 8, "clearing": 1, "multi": 0}
+
+
+def test_largest_step_known_answer():
+    assert cosim.largest_step([0.0, 1e-9, 3e-9, 4e-9]) == pytest.approx(2e-9)
+    assert cosim.largest_step([0.0, 2e-9, 3e-9, 4e-9]) == pytest.approx(2e-9)
+    assert cosim.largest_step([0.0, 1e-9, 2e-9, 4e-9]) == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("times", [[0.0], [0.0, 2e-9, 2e-9], [0.0, 2e-9, 1e-9]])
+def test_garbled_time_points_fail(times):
+    with pytest.raises(MeasureError):
+        cosim.largest_step(times)
 
 
 def test_counter_known_answer():
