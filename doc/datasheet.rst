@@ -206,11 +206,18 @@ section 8.
 Each flag passes a two-stage synchroniser, so the timestamp falls zero
 to three cycles after the flag edge. The controller holds CLR for 32
 cycles (3.2 us) after reset, after every CONFIG write and after every
-clear written to CONTROL. A written configuration reaches EN, SEL and
-POL one cycle after the write, once CLR is already high. Flags are only
-taken while CLR is low. The counter restarts when the clear is released
-and wraps after 65536 cycles. When a second flag is seen while an event
-is held, MULTI is set and HEAD moves to the lowest latched index.
+clear written to CONTROL. Every clear also clears EVENT, HEAD, MULTI and
+TIMESTAMP, whatever started it. A written configuration reaches EN, SEL
+and POL one cycle after the write, once CLR is already high. Flags are
+only taken while CLR is low. The counter restarts when the clear is
+released and wraps after 65536 cycles. When a second flag is seen while
+an event is held, MULTI is set and HEAD moves to the lowest latched
+index.
+
+Asserting rst_n sets CLR at once. EN, SEL and POL take their reset
+values at the first clock edge while rst_n is low and are undefined
+until then, so the clock must run during reset. The controller samples
+addr, wdata and we at the rising clock edge.
 
 The controller's figures are given in the next table.
 

@@ -357,6 +357,22 @@ Controller clear and tie index
   and HEAD moves to the lowest latched index when MULTI is set later
   (capture bench, head model in Icarus).
 
+Modes reset together with CLR
+  EN, SEL and POL were reset asynchronously by the same signal that sets
+  CLR, so an asserted reset moved the modes in the time step in which
+  CLR rose. The reworked reset test counted 2 such changes against that
+  RTL (Icarus). The modes now take their reset values at the first
+  clock edge under reset, and the test reads 0.
+
+Unknown concatenation in the d_cosim wrapper
+  With the real controller in place of a stub, the wrapper's test
+  raised HALT at the first clock edge under reset although every output
+  was known. Icarus 13's $isunknown kept reading the wrapper's
+  concatenation of outputs as unknown after its bits had left X. The
+  new reset leaves EN, SEL and POL unknown until the first clock edge,
+  which set this off, and the stub had never driven an unknown output.
+  The wrapper now tests the XOR reduction of the outputs against X.
+
 1.5 Layout
 ~~~~~~~~~~
 

@@ -355,8 +355,7 @@ and falling comparator terms), the controller (configuration applied a
 cycle after the write, reset synchroniser) and the d_cosim bridging were
 reviewed against the specification and the plan alone. The reviewer's
 figures come from a scratch Python model of the changed equations, not
-from the project's benches. None of these findings has been fixed or
-tested yet, and each stays open.
+from the project's benches. A row marked Open has no fix yet.
 
 .. list-table::
    :header-rows: 1
@@ -404,14 +403,33 @@ tested yet, and each stays open.
        the old event, so a later head can be reported as MULTI with the
        old index.
      - major
-     - Open. Any CLR should clear the event as well.
-     - None yet. A capture bench sequence is proposed.
+     - None needed. The RTL already cleared EVENT, HEAD, MULTI and
+       TIMESTAMP in every cycle in which CLR is high, whatever started
+       the clear, so a CONFIG write clears the event one cycle after the
+       write.
+     - capture bench: head 0's event is held through a CONFIG write,
+       then head 2 trips 20 cycles after the clear and must be reported
+       alone, with HEAD 2, no MULTI and a new TIMESTAMP 0 to 3 cycles
+       after its own flag edge. The RTL passed (signoff sim capture,
+       0 failures, 0 index errors). A scratch copy of the RTL that kept
+       the event through a CONFIG clear failed it with 1 index error,
+       2 failed checks and a latency of 65509 cycles.
    * - 34
      - An asynchronous reset changes EN, SEL and POL in the same event
        as CLR rises.
      - minor
-     - Open. Defaults could be taken at the first clock edge.
-     - None yet.
+     - EN, SEL and POL now reset synchronously, at the first clock edge
+       under reset, while CLR is still set at once by the reset. The
+       clock must run during reset.
+     - reset test: the clock runs through two resets, one asserted from
+       an unknown level and one in the high half of a clock phase after
+       a CONFIG write. X and Z bits are counted once the reset has seen
+       a clock edge (capture_reset), and the project row
+       capture_reset_modes counts EN, SEL or POL changing in the time
+       step where CLR rose, or off their reset values after that edge.
+       Both read 0 (signoff sim capture). The previous RTL gave 2 such
+       changes. The flow bench stayed clean (0 violations, setup slack
+       55.4 ns, hold slack 0.092 ns).
    * - 35
      - The 16-bit counter wraps after 6.55 ms, so a late timestamp
        aliases an early one.
@@ -423,21 +441,39 @@ tested yet, and each stays open.
      - The wrapper's $fatal fires 1 ns after an X, before the HALT bit
        leaves Icarus with its 5 ns delay.
      - minor
-     - Open. The end-to-end run with a forced X did stop ngspice with a
-       non-zero status, so the order has not failed in practice.
-     - One scratch d_cosim run with rdata forced to X (31 s, status 1).
+     - The wrapper calls $fatal 10 ns after HALT, later than the 5 ns
+       output delay, half the bridge's 1 ns edge and one 2 ns step
+       together, so HALT stops the transient first. The deck then quits
+       ngspice with status 1, because $fatal inside d_cosim does not
+       change ngspice's exit status.
+     - tests/test_capture_cosim.py (the $fatal follows the X by more
+       than the deck's delay, half edge and largest step), and one
+       scratch cosim run with rdata forced to X at 2 us: the transient
+       stopped at 2.0056 us, ngspice exited with status 1 and Icarus
+       printed no FATAL line (18 s).
    * - 37
      - The maximum time step is not bounded in every d_cosim bench.
      - minor
-     - Open. Only the cosim bench uses d_cosim. Its deck runs
-       tran 2n 26.6u with no maximum step, and whether ngspice then
-       holds every step to 2 ns was not checked.
-     - cosim bench (no time-reversal message in its last runs).
+     - Only the cosim bench uses d_cosim. Its deck now runs
+       tran 2n 26.6u 0 2n, so every step stays under the 5 ns output
+       delay and d_cosim never cuts a step back. ngspice had already
+       held every step to 2 ns without the bound. The bench now fails a
+       run whose largest step exceeds 2 ns.
+     - cosim bench at tt: largest step 2.000 ns both without and with
+       the bound (16706 and 16622 time points), 2.1 and 2.3 minutes when
+       both were run side by side on a loaded machine.
    * - 38
      - CPU lines changing at the rising clock edge race it.
      - minor
-     - Open. The vector file's timing was not checked against this.
-     - None yet.
+     - The capture bench and the d_cosim vectors already changed the
+       CPU lines at the falling edge, and both are now checked. The
+       capture bench fails a change of addr, wdata or we off a falling
+       edge, and the cosim bench refuses vectors whose CPU lines change
+       other than half a period from the nearest rising edge. The reset
+       test sweeps the address only in the low half of the clock.
+     - capture bench (0 failures), tests/test_cosim.py (the published
+       vectors pass, the same vectors moved to the rising edges fail at
+       every change).
    * - 39
      - The clear length was stated as 33 cycles after a write.
      - minor
