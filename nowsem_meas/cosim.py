@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 
+from .environment import read_environment
 from .waves import MeasureError, read_wrdata, crossing
 
 # ------------------------------------------------------------------
@@ -401,18 +402,7 @@ SOURCES = ["benches/capture_cosim.sv", "rtl/nowsem_capture.sv"]
 
 
 def environment():
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        value = os.environ.get(name)
-        if not value:
-            raise MeasureError(f"{name} is not set")
-        values[name] = value
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(values[name]):
-            raise MeasureError(f"{name}: {values[name]} does not exist")
-    if not os.path.isdir(values["SIGNOFF_DIR"]):
-        raise MeasureError(f"SIGNOFF_DIR: {values['SIGNOFF_DIR']} is not a folder")
-    return values
+    return read_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
 
 
 def deck_lines(root, folder, header, netlist):

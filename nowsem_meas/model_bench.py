@@ -8,6 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from . import fit
+from .environment import read_environment
 from .post import bracket_trip
 from .waves import MeasureError, read_wrdata, crossing, value_at, delay, worst
 
@@ -75,19 +76,8 @@ DECIDE_TIME = 1.5e-6
 # environment
 # ------------------------------------------------------------------
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    values = {}
-    for name in names:
-        value = os.environ.get(name)
-        if not value:
-            raise MeasureError(f"{name} is not set")
-        values[name] = value
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(values[name]):
-            raise MeasureError(f"{name}: {values[name]} is not a file")
-    if not os.path.isdir(values["SIGNOFF_DIR"]):
-        raise MeasureError(f"SIGNOFF_DIR: {values['SIGNOFF_DIR']} is not a folder")
-    return values
+    return read_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                             "SIGNOFF_TEMP"))
 
 
 def figure(name, value):
