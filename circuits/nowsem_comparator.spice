@@ -72,11 +72,14 @@ xmb2  b2    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=6    ad=0.243
 * z and CMP at the rails, and no gate draws more than the starved
 * current while c2 passes the threshold.
 
-* starved inverter, 0.2 uA up and 0.5 uA down
-xmsp  u1    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one reference unit
+* starved inverter, about 2.6 uA up and 0.5 uA down
+* The pull-up sets how fast y rises against the keeper, and that edge
+* is the one that names the first head. At one reference unit the net
+* 0.1 uA into y carried most of the head-to-head delay spread.
+xmsp  u1    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58    $ short, 12 units at tt, so the keeper barely slows y
 xmip  y     c2    u1    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ regular vt, off with c2 high
 xmin  y     c2    d1    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmsn  d1    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=10   l=2    ad=2.9    as=2.9    pd=20.58 ps=20.58   $ 2.5 units, beats the pull-up and the keeper
+xmsn  d1    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=10   l=2    ad=2.9    as=2.9    pd=20.58 ps=20.58   $ 2.5 units, beats the keeper
 
 * keeper, 0.1 uA each way
 xmkp  k1    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ half a unit, below the net pull-down

@@ -292,27 +292,38 @@ Follower current I                1.41 uA             1.38 uA
 Follower C, rail (rise, fall)     392 fF              458 fF
 Follower C, ground (rise, fall)   383 fF              746 fF
 Follower gain                     0.851               0.996
-Comparator t0 (CMP rise, fall)    23.6 ns             31.1 ns
-Comparator Q (CMP rise, fall)     6.41 fC             7.83 fC
+Comparator t0 (CMP rise, fall)    28.0 ns             23.3 ns
+Comparator Q (CMP rise, fall)     4.91 fC             3.38 fC
 Comparator I                      0.202 uA
-Comparator n                      0.73
-Logic delay                       0.63 ns
-Offsets, four modes               -0.15 to -0.24 mV
+Comparator n                      1.15
+Logic delay                       0.62 ns
+Offsets, four modes               0.24 to 0.29 mV
 ================================  ==================  ==================
 
-The comparator fit has an rms error of 7.1% over overdrives of 15 to
-80 mV, three common modes and two bias currents. An n of 0.73 describes
-the shape of delay against overdrive rather than the input pair's slope
-factor alone. The next table compares the model with the extracted head
-at 40 mV overdrive, where the specification allows 20%.
+The comparator fit has an rms error of 9.2% over overdrives of 15 to
+80 mV, three common modes and two bias currents. The fitted n describes
+the shape of delay against overdrive and need not equal the input
+pair's slope factor. The next table compares the model with the
+extracted head at 40 mV overdrive in all 14 excursions, where the
+specification allows 20%.
 
 ======================  ==============  ==============  ========
 Excursion               Extracted head  Model           Error
 ======================  ==============  ==============  ========
-rail 1.55 V, under      135.9 ns        151.0 ns        +11.1%
-rail 1.95 V, over       100.1 ns        100.1 ns        +0.1%
-ground -0.15 V, under   179.3 ns        163.6 ns        -8.7%
-ground 0.25 V, over     125.7 ns        130.1 ns        +3.4%
+rail 1.55 V, under      104.6 ns        121.8 ns        +16.4%
+rail 1.55 V, over       97.9 ns         96.8 ns         -1.2%
+rail 1.58 V, under      102.9 ns        113.6 ns        +10.4%
+rail 1.58 V, over       98.0 ns         96.8 ns         -1.3%
+rail 1.95 V, under      95.8 ns         81.9 ns         -14.5%
+rail 1.95 V, over       107.9 ns        107.8 ns        -0.1%
+ground -0.15 V, under   144.6 ns        135.6 ns        -6.2%
+ground -0.15 V, over    113.4 ns        96.0 ns         -15.3%
+ground 0.00 V, under    117.0 ns        109.3 ns        -6.6%
+ground 0.00 V, over     108.5 ns        96.2 ns         -11.4%
+ground 0.05 V, under    117.4 ns        109.3 ns        -6.8%
+ground 0.05 V, over     95.1 ns         83.8 ns         -11.8%
+ground 0.25 V, under    119.8 ns        109.3 ns        -8.7%
+ground 0.25 V, over     133.7 ns        136.3 ns        +2.0%
 ======================  ==============  ==============  ========
 
 7. Application rules

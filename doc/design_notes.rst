@@ -402,29 +402,67 @@ Selector against the comparator's input
 Two heads 10 ns apart over mismatch
   Heads 0 and 1, both on their rails for undershoot at 1.65 V, get the
   same 220 mV excursion 10 ns apart, in both orders. Nominal, only the
-  earlier head latches at every corner. Over ten mismatch seeds at tt,
-  six latch the later head in one of the two orders (order bench,
-  extracted leaves, full sign-off run). The bench prints each order's
-  comparator lead. Half the difference of the two leads is the two
-  heads' difference of delay, which reached 35.1 ns (seed 1), then 26.0,
-  13.8, 12.8, 11.8 and 9.8 ns. A comparator lead of 3.3 ns named the
-  earlier head and one of 0.09 ns did not, so about 38 ns of lead
-  between the excursions names the earlier head in all ten seeds. The
-  spread comes from the heads' offsets (about 5 mV one sigma each) at
-  70 mV of overdrive, and no circuit here orders two heads more finely.
-  The row stays unmet and listed.
+  earlier head latches at every corner. With the first drawn comparator,
+  six of ten mismatch seeds at tt latched the later head in one of the
+  two orders (order bench, extracted leaves, full sign-off run). Half
+  the difference of the two orders' comparator leads is the two heads'
+  difference of delay, which reached 35.1 ns (seed 1), then 26.0, 13.8,
+  12.8, 11.8 and 9.8 ns.
 
-Likely source of the head-to-head spread (estimate, not yet tried)
-  An offset difference of 10 mV moves the crossing by only about 3 ns
-  at the follower's slew of about 3 mV/ns, so offsets alone do not
-  explain 35 ns. The local bias mirrors of nowsem_head_bias are LVT PMOS
-  of 0.42/8 um (3.4 um2). With the kit's pair coefficient of about
-  15.4 mV um their threshold mismatch is about 8 mV one sigma, which in
-  weak inversion gives roughly 20% of current mismatch between heads,
-  and the comparator's delay scales with 1 / I. Larger mirrors (for
-  example 0.84/16 um at the same ratio) would halve it, but they change
-  the drawn head bias and were not tried. The estimate is arithmetic on
-  the sizes in the netlist, not a simulation.
+  The spread was taken apart in scratch reruns of that run's ten order
+  decks (ngspice with the same settings, not kept). The kit divides the
+  threshold mismatch of a device by the square root of its mult
+  parameter and uses mult nowhere else, so mult = 1e6 removes one
+  device's mismatch and leaves its current. Without the comparator's
+  mismatch the largest difference fell from 35.1 to 11.3 ns, without
+  the head bias's to 29.3 ns, and without the rail shifter's, the bias
+  core's, the selector's or the head logic's it stayed within 5 ns of
+  35.1 ns. Inside the comparator no one group carried it. Probing seed 1
+  showed why. From c2 at half supply to y at half supply took 57 ns in
+  head 0 and 30 ns in head 1, because y rose on the 0.2 uA pull-up xmsp
+  less the 0.1 uA keeper, and a few percent of mismatch in either moved
+  that net 0.1 uA by tens of percent. The earlier estimate, which blamed
+  the head-bias mirrors alone, did not hold.
+
+  Size changes were first tried on the extracted netlists of the same
+  ten decks, which keeps their mismatch draws, before any cell was
+  redrawn. The next table gives the largest head-to-head difference,
+  the seeds that latched the later head and the mean delay of head 0
+  from the start of its excursion to its CMP edge.
+
+  =========================================================  =======  =======  ======
+  Change (scratch, extracted netlists, same ten draws)       Largest  Failing  Delay
+  =========================================================  =======  =======  ======
+  none                                                       35.1 ns  6        114 ns
+  comparator bias diodes and their mirrors, W and L doubled  37.6 ns  7        129 ns
+  the same devices at four times the width                   36.3 ns  7        117 ns
+  head-bias mirrors, W and L doubled                         31.7 ns  5        113 ns
+  xmsp at four times the width (about 0.8 uA)                14.0 ns  4        86 ns
+  that, with head-bias PMOS mirrors four times wide          13.8 ns  3        85 ns
+  that, with larger sink mirror, pairs and fold sources      15.2 ns  4        108 ns
+  xmsp at L = 0.5 um (about 2.6 uA)                          12.0 ns  3        82 ns
+  =========================================================  =======  =======  ======
+
+  Larger bias devices slowed the output stage, whose starved nodes then
+  carried more charge, and gave back what their matching gained. The
+  stronger pull-up removed most of the y stage's share, after which the
+  slew of c2 on the NMOS tail current set most of what was left.
+
+  Fix: xmsp is drawn at L = 0.5 um, which gives about 2.6 uA at tt
+  against the keeper's 0.1 uA (operating point of one 4/0.5 LVT PMOS
+  against the 4/2 diode at 0.2 uA, scratch deck). Its own mismatch no
+  longer matters, because it is no longer the limiting current. The
+  redrawn cell extracts its devices in a new order, so the sign-off run
+  draws a new set of ten. In that run every seed latched only the
+  earlier head, with comparator leads from 2.09 to 18.04 ns and a
+  largest difference of 8.0 ns (order bench, extracted leaves,
+  signoff sim at tt with 10 samples). On the old draws the same change
+  left 3 of 10 failing, so the row is met with little margin, and the
+  datasheet gives the ordering window from the larger of the two. The
+  crowbar current of the y stage with c2 held at its threshold is now
+  limited by xmsn (0.5 uA) instead of xmsp, which raised the peak
+  supply current at tt from 18.35 to 18.83 uA (iq_trip bench, extracted
+  leaves, signoff sim at tt).
 
 1.7 Head model
 ~~~~~~~~~~~~~~

@@ -129,15 +129,18 @@ the plan and the change alone, and simulated nothing.
        spacing of the function bench's run B, so the later head could
        latch in one order.
      - major
-     - None in the circuit. The function rows run without mismatch
-       draws, where the two heads of run B are identical, and the
-       datasheet gives the ordering window as the head-to-head spread of
-       detection delay. Over 10 mismatch seeds at tt the later head
-       latched in 6 seeds, because the delay spread from head to head
-       reaches 35.1 ns. The datasheet gives a window of about 38 ns.
+     - The function rows run without mismatch draws, where the two
+       heads of run B are identical. Over 10 mismatch seeds at tt the
+       later head first latched in 6 seeds, because the delay spread
+       from head to head reached 35.1 ns. Most of it came from the
+       comparator's first starved inverter, whose 0.2 uA pull-up less
+       the 0.1 uA keeper set the rise of y. Its pull-up xmsp is now
+       drawn at L = 0.5 um (about 2.6 uA), and every seed latches only
+       the earlier head, with a largest difference of 8.0 ns (12.0 ns
+       on the previous cell's draws). The datasheet gives an ordering
+       window of about 14 ns.
      - order bench at every corner (nominal, row order) and over 10
-       mismatch seeds at tt (row order_mismatch, unmet, listed in
-       signoff/pending with its figure).
+       mismatch seeds at tt (row order_mismatch).
    * - 12
      - A 5 mV/us ramp reads the static trip point late by the
        comparator's delay at the ramp's own small overdrive (estimated
@@ -327,11 +330,11 @@ Magic, with the bias core and the lockout still schematic.
        ten seeds inverting is likely. A rail head and a ground head in
        their fast and slow directions differ by 50 to 60 ns.
      - major
-     - None in the circuit: no mutual exclusion element is planned. The
-       order bench pairs two heads of the same mode and prints each
-       order's comparator lead, and the datasheet must state the
-       ordering window as the lockout delay plus the head-to-head delay
-       spread, not 1 to 2 ns.
+     - No mutual exclusion element is added. The order bench pairs two
+       heads of the same mode and prints each order's comparator lead,
+       and the datasheet states the ordering window as the lockout delay
+       plus the head-to-head delay spread, not 1 to 2 ns. The spread was
+       cut by the stronger pull-up of row 11.
      - order bench: project rows order (nominal, every corner) and
        order_mismatch (ten seeds at tt), lead_first_ns and
        lead_second_ns printed.

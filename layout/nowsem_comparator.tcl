@@ -292,7 +292,7 @@ device xmkn    $nfet  2     2       15.765   sink_high
 device xmtn    $nfet  8     2       18.945   sink_high
 device xmsn    $nfet  10    2       15.765   sink_low
 device xmkp    $plvt  2     2        18.84   fold
-device xmsp    $plvt  4     2        22.02   fold
+device xmsp    $plvt  4     0.5      22.02   fold
 device xmtp    $plvt  4     2        25.20   fold
 
 # cascode gate source, pbias diode and fold reference stack
