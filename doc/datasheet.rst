@@ -128,34 +128,34 @@ sigma over 30 fixed mismatch seeds, taken at the pin.
      -
    * - Peak supply current, one input held at its trip point
      - at most 22 uA at tt
-     - 18.35 uA
-     - 12.74 uA
-     - 26.12 uA
-     - 24.69 uA
+     - 18.83 uA
+     - 12.79 uA
+     - 26.43 uA
+     - 24.90 uA
    * - Trip error, rail 1.55 to 1.95 V, worst threshold
      - within 30 mV
-     - -14.3 mV
-     - -18.0 mV
      - -14.1 mV
-     - -14.1 mV
+     - -20.2 mV
+     - +14.2 mV
+     - +13.6 mV
    * - Trip error, ground -0.15 to 0.25 V, worst threshold
      - within 30 mV
-     - -17.9 mV
-     - -17.3 mV
-     - -19.4 mV
-     - -19.3 mV
+     - -16.8 mV
+     - -17.4 mV
+     - +19.6 mV
+     - +18.3 mV
    * - Trip-point change from -40 and 85 C against 27 C
      - at most 12 mV
+     - 0.49 mV
      - 0.20 mV
-     - 0.20 mV
-     - 0.20 mV
-     - 0.10 mV
+     - 2.73 mV
+     - 1.37 mV
    * - Worst delay, 300 ns excursion at 40 mV overdrive
      - flag set at every corner
-     - 179.3 ns
-     - 199.6 ns
-     - 149.0 ns
-     - 140.7 ns
+     - 144.6 ns
+     - 177.2 ns
+     - 147.3 ns
+     - 134.5 ns
    * - 300 ns excursions missed, 14 cases
      - none
      - 0
@@ -164,7 +164,7 @@ sigma over 30 fixed mismatch seeds, taken at the pin.
      - 0
    * - 100 ns excursions missed, 14 cases (stretch)
      - none at tt
-     - 8
+     - 5
      -
      -
      -
@@ -187,13 +187,13 @@ sigma over 30 fixed mismatch seeds, taken at the pin.
      - 0
      - 0
 
-The trip-point change is within two steps of the trip search's 0.1 mV
-resolution at every corner, because the replica follower cancels the
-follower's drift and the comparator is symmetrical at its nominal sizes.
-The drift row is taken without mismatch, as the specification states it.
-The peak current with an input resting at its trip point is held to
-22 uA at tt only. At ff 85 C it reaches 26.1 uA, which the system must
-allow for while a rail settles exactly at its threshold.
+The replica follower cancels the follower's drift, so the trip-point
+change comes from the comparator's finite gain. It is largest at ff
+85 C 1.98 V, where the gain is lowest. The drift row is taken without
+mismatch, as the specification states it. The peak current with an
+input resting at its trip point is held to 22 uA at tt only. At ff 85 C
+it reaches 26.4 uA, which the system must allow for while a rail
+settles exactly at its threshold.
 
 The model of section 6 gives the delay at other overdrives and bias
 currents. Plots of the trip error over the threshold ranges, the
@@ -262,7 +262,7 @@ The controller's figures are given in the next table.
      - flow bench, stock sky130hd flow
    * - Worst hold slack, slow and fast Liberty corners, 5% derate
      - at least 0
-     - 0.093 ns
+     - 0.092 ns
      - flow bench, stock sky130hd flow
 
 6. Head model
@@ -335,11 +335,12 @@ itself.
 
 Two heads that trip within the lockout delay can both latch, because
 there is no mutual exclusion element. The controller then reports the
-lowest index and sets MULTI. Without mismatch, an excursion on one head
-10 ns ahead of another names the earlier head at every corner. Over 10
-mismatch seeds at tt the delay from head to head spreads by up to
-35.1 ns, so only a lead of about 38 ns names the earlier head in every
-seed. Events closer than that must be treated as simultaneous.
+lowest index and sets MULTI. An excursion on one head 10 ns ahead of
+another names the earlier head at every corner without mismatch and in
+every one of 10 mismatch seeds at tt, where the two heads' delays
+differ by at most 8.0 ns. On a second set of ten draws the difference
+reached 12.0 ns, so events closer than about 14 ns must be treated as
+simultaneous.
 
 Thresholds must lie within 1.55 to 1.95 V on the rail and -0.15 to
 0.25 V on the ground, where the trip error is characterised. The
@@ -347,7 +348,7 @@ references are driven through at most 10 kohm with 2 pF, and the sense
 pins through at most 100 ohm, as in every testbench.
 
 A rail that settles exactly at its threshold raises the supply current
-to 18.4 uA at tt and up to 26.1 uA at ff 85 C 1.98 V.
+to 18.8 uA at tt and up to 26.4 uA at ff 85 C 1.98 V.
 
 8. Plots
 --------
@@ -382,7 +383,8 @@ leaves.
 
    A 300 ns and a 100 ns undershoot 40 mV below the static trip point
    of a 1.55 V rail threshold at ss -40 C 1.62 V (pulse bench, extracted
-   head). The 100 ns excursion is missed at this corner.
+   head). Both set the flag at this corner, the 100 ns one 110 ns after
+   the input crossed the trip point.
 
 .. figure:: plots/layout_head.png
 
@@ -393,16 +395,17 @@ leaves.
 --------------------
 
 Every figure in sections 4 to 6 comes from one `.ci/run` in a fresh
-clone on 2026-12-24 (commit "Remove a patch backup", 16.8 minutes on 8
-cores). It ran `signoff run signoff/nowsem.toml` and
-`signoff run signoff/head.toml`. The sign-off ends SIGNOFF OPEN, because
-one project row stays unmet and listed: two heads 10 ns apart over 10
-mismatch seeds at tt latch the later head in 6 seeds (section 7). Two
-stretch rows are missed and gate nothing: 100 ns excursions at tt (8 of
-14 cases missed) and the trip-point supply current at every corner
-(26.1 uA at ff 85 C 1.98 V). The sign-off labels its rows "on the
-schematic" because the bias core and the lockout are never drawn, while
-the six leaves of each head are simulated from their extracted layout.
+clone on 2026-12-24 (commit b55871a, 14.4 minutes on 8 cores). It ran
+`signoff run signoff/nowsem.toml` and `signoff run signoff/head.toml`,
+and both ended SIGNOFF PASS with nothing pending. Two stretch rows are
+missed and gate nothing: 100 ns excursions at tt (5 of 14 cases missed)
+and the trip-point supply current at every corner (26.4 uA at ff 85 C
+1.98 V). The second set of ten mismatch draws in section 7 comes from a
+scratch rerun of the order bench outside CI, with the change applied to
+the previous comparator cell's extracted netlist (doc/design_notes.rst,
+section 1.6). The sign-off labels its rows "on the schematic" because
+the bias core and the lockout are never drawn, while the six leaves of
+each head are simulated from their extracted layout.
 The corner crossings (ss -40 C at 1.62 and 1.98 V with resistors and
 capacitors at their low extreme, ff 85 C at 1.62 and 1.98 V with them at
 their high extreme, and tt at -40 and 85 C) were run once outside CI on

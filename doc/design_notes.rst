@@ -462,7 +462,13 @@ Two heads 10 ns apart over mismatch
   crowbar current of the y stage with c2 held at its threshold is now
   limited by xmsn (0.5 uA) instead of xmsp, which raised the peak
   supply current at tt from 18.35 to 18.83 uA (iq_trip bench, extracted
-  leaves, signoff sim at tt).
+  leaves, signoff sim at tt). The y stage now switches with c2 nearer
+  VDDA, which the first stage's finite gain refers back to the input.
+  Between the sign-off runs before and after the change, the worst
+  nominal trip error of the pulse bench moved from -0.63 mV (ff 85 C
+  1.62 V) to +3.76 mV (ff 85 C 1.98 V), and the worst drift of the
+  tempco bench from 0.20 to 2.73 mV (ff 85 C 1.98 V), both far inside
+  their rows (30 mV and 12 mV).
 
 1.7 Head model
 ~~~~~~~~~~~~~~
@@ -548,8 +554,9 @@ specification's ranges allow. The transistors' slow corner was run with
 resistors and capacitors at their low extreme, the fast corner at their
 high extreme, and typical transistors at -40 and 85 C. These runs used
 the leaves' schematics, not the drawn layout, and no mismatch. The
-table gives the worst figure of each bench at each crossing, from that
-one run. Every row held, so no case was added to CI.
+table gives the worst figure of each bench at each crossing, from one
+run made after the comparator's pull-up xmsp was shortened (section
+1.6). Every row held, so no case was added to CI.
 
 .. list-table::
    :header-rows: 1
@@ -577,19 +584,19 @@ one run. Every row held, so no case was added to CI.
      - 15.005 us, 0
      - 15.005 us, 0
    * - worst nominal trip error, rail and ground (30 mV)
-     - -0.05, -0.05 mV
-     - -0.05, -0.05 mV
-     - -0.15, -0.34 mV
-     - -0.15, -0.34 mV
-     - -0.05, -0.15 mV
-     - -0.15, -0.44 mV
+     - 0.15, 0.15 mV
+     - 0.05, -0.05 mV
+     - 0.93, 2.00 mV
+     - 1.90, 3.17 mV
+     - 0.15, 0.15 mV
+     - 0.54, 0.83 mV
    * - 300 ns excursions missed (0), worst delay
-     - 0, 121.9 ns
-     - 0, 123.0 ns
-     - 0, 123.0 ns
-     - 0, 124.7 ns
-     - 0, 142.0 ns
-     - 0, 123.6 ns
+     - 0, 96.5 ns
+     - 0, 103.2 ns
+     - 0, 118.1 ns
+     - 0, 126.7 ns
+     - 0, 112.9 ns
+     - 0, 104.2 ns
    * - two heads 10 ns apart, wrong bits (0)
      - 0
      - 0
@@ -598,6 +605,8 @@ one run. Every row held, so no case was added to CI.
      - 0
      - 0
 
-The nominal trip errors are at the bisection's resolution of about
-0.1 mV, because signal and replica followers are identical without
-mismatch.
+Without mismatch the signal and replica followers are identical, so
+the nominal trip errors come from the comparator alone. They reach
+3.2 mV at ff 85 C 1.98 V, where the first stage's gain is lowest and the
+stronger pull-up of section 1.6 has moved the y stage's switching point
+on c2.

@@ -398,7 +398,9 @@ from the project's benches. A row marked Open has no fix yet.
        extracted head, 98 s on two cores): errors from -13.3% (ground
        -0.15 V over) to +11.1% (rail 1.55 V under). The model is faster
        in every case that starts 100 mV inside its threshold (-1.3 to
-       -13.3%).
+       -13.3%). In the CI run after the comparator's pull-up change
+       (commit b55871a) the errors ran from -15.3% (ground -0.15 V
+       over) to +16.4% (rail 1.55 V under).
    * - 31
      - The capture bench has no route to the fitted parameters and an
        absent plusarg reads 0.

@@ -46,8 +46,8 @@ EN, SEL and POL must change only while CLR is asserted.
 ## 2. Results
 
 Every figure below comes from one `.ci/run` in a fresh clone with an empty
-HOME on 2026-12-24 (commit "Remove a patch backup", 16.8 minutes on
-8 cores), the run that the CI table in section 3 times. The six leaf
+HOME on 2026-12-24 (commit b55871a, which shortened the comparator's
+first pull-up, 14.4 minutes on 8 cores), the run that the CI table in section 3 times. The six leaf
 blocks of the head (selector, head logic, both shifters, head bias and
 comparator) are simulated from their extracted layout in every bench.
 The bias core, the lockout and the wires between blocks stay schematic
@@ -61,17 +61,17 @@ that the row names. Trip errors are mean plus or minus three sigma over
 |---|---|---|---|---|---|---|
 | quiescent current, four heads armed | iq | at most 22 uA | 17.67 uA | tt_027C_1v80 (only) | extracted head | met |
 | 300 ns excursions missed, 14 cases | pulse | 0 | 0 | every corner | extracted head | met |
-| worst 300 ns delay (project row) | pulse | at most 210 ns | 199.6 ns | ss_n40C_1v62 | extracted head | met |
-| pulse bench's static trip error (project row) | pulse | within 30 mV | -0.63 mV | ff_085C_1v62 | extracted head | met |
-| trip error, rail 1.55 V | trip | within 30 mV | -14.7 mV | ss_n40C_1v62 | extracted head | met |
-| trip error, rail 1.95 V | trip | within 30 mV | -18.0 mV | ss_n40C_1v62 | extracted head | met |
-| trip error, ground -0.15 V | trip | within 30 mV | -19.4 mV | ff_085C_1v98 | extracted head | met |
-| trip error, ground 0.25 V | trip | within 30 mV | -17.3 mV | ss_n40C_1v62 | extracted head | met |
-| trip error, eleven further thresholds (project rows) | trip | within 30 mV | -18.7 mV (ground -0.10 V) | ff_085C_1v62 | extracted head | met |
-| trip drift, -40 and 85 C against 27 C | tempco | at most 12 mV | 0.20 mV | ff_085C_1v98 | extracted head | met |
-| tempco bench's 27 C trip error (project row) | tempco | within 30 mV | -0.34 mV | ff_085C_1v98 | extracted head | met |
-| peak supply current, one input swept through its trip point (project row) | iq_trip | at most 22 uA at tt | 18.35 uA | tt_027C_1v80 | extracted head | met |
-| the same at every corner (stretch project row) | iq_trip | at most 22 uA | 26.12 uA | ff_085C_1v98 | extracted head | missed, gates nothing |
+| worst 300 ns delay (project row) | pulse | at most 210 ns | 177.2 ns | ss_n40C_1v62 | extracted head | met |
+| pulse bench's static trip error (project row) | pulse | within 30 mV | +3.76 mV | ff_085C_1v98 | extracted head | met |
+| trip error, rail 1.55 V | trip | within 30 mV | -15.1 mV | ss_n40C_1v62 | extracted head | met |
+| trip error, rail 1.95 V | trip | within 30 mV | -20.2 mV | ss_n40C_1v62 | extracted head | met |
+| trip error, ground -0.15 V | trip | within 30 mV | +19.6 mV | ff_085C_1v98 | extracted head | met |
+| trip error, ground 0.25 V | trip | within 30 mV | -17.4 mV | ss_n40C_1v62 | extracted head | met |
+| trip error, eleven further thresholds (project rows) | trip | within 30 mV | +18.8 mV (ground -0.10 V) | ff_085C_1v98 | extracted head | met |
+| trip drift, -40 and 85 C against 27 C | tempco | at most 12 mV | 2.73 mV | ff_085C_1v98 | extracted head | met |
+| tempco bench's 27 C trip error (project row) | tempco | within 30 mV | +1.03 mV | ff_085C_1v98 | extracted head | met |
+| peak supply current, one input swept through its trip point (project row) | iq_trip | at most 22 uA at tt | 18.83 uA | tt_027C_1v80 | extracted head | met |
+| the same at every corner (stretch project row) | iq_trip | at most 22 uA | 26.43 uA | ff_085C_1v98 | extracted head | missed, gates nothing |
 | false flags after a 150 mV VDDA step (project row) | supply_step | 0 | 0 | every corner | extracted head | met |
 | armed after a 10 us ramp, clear until 15 us | startup | at most 20 us | 15.005 us | every corner | extracted head | met |
 | false flags after the clear | startup | 0 | 0 | every corner | extracted head | met |
@@ -79,28 +79,30 @@ that the row names. Trip errors are mean plus or minus three sigma over
 | published sequence, wrong flag bits | function | 0 | 0 | every corner | extracted head | met |
 | flag checkpoints | function | at least 12 | 12 | every corner | extracted head | met |
 | two heads 10 ns apart, both orders (project row) | order | 0 | 0 | every corner | extracted head | met |
-| the same over 10 mismatch seeds (project row) | order | 0 | 2 bits in 6 of 10 seeds | tt_027C_1v80 | extracted head | unmet, pending |
-| 100 ns excursions missed at typical (stretch) | pulse | 0 | 8 of 14 | tt_027C_1v80 | extracted head | missed, gates nothing |
-| model delay at 40 mV against the extracted head | model | within 20% | +11.1% (rail 1.55 V under) | tt_027C_1v80 (only) | model and extracted head | met |
+| the same over 10 mismatch seeds (project row) | order | 0 | 0 in every seed | tt_027C_1v80 | extracted head | met |
+| 100 ns excursions missed at typical (stretch) | pulse | 0 | 5 of 14 | tt_027C_1v80 | extracted head | missed, gates nothing |
+| model delay at 40 mV against the extracted head | model | within 20% | +16.4% (rail 1.55 V under) | tt_027C_1v80 (only) | model and extracted head | met |
 | timestamp after the flag edge, least and most | capture | 0 to 3 cycles | 2 and 2 cycles | no corner | model and RTL | met |
 | events with a wrong head index | capture | 0 | 0 | no corner | model and RTL | met |
 | failed self-checks of the controller bench | capture | 0 | 0 | no corner | model and RTL | met |
 | output bits X or Z after reset | capture | 0 | 0 | no corner | RTL | met |
+| EN, SEL or POL off their reset values or changing with CLR (project row) | capture | 0 | 0 | no corner | RTL | met |
 | routing violations and unrouted nets | flow | 0 | 0 | slow and fast Liberty | routed controller | met |
 | worst setup slack, 5% derate, 10 MHz | flow | at least 0 | 55.4 ns | slow and fast Liberty | routed controller | met |
-| worst hold slack, 5% derate | flow | at least 0 | 0.093 ns | slow and fast Liberty | routed controller | met |
+| worst hold slack, 5% derate | flow | at least 0 | 0.092 ns | slow and fast Liberty | routed controller | met |
 | controller RTL against the transistors, errors (project row) | cosim | 0 | 0 | tt_027C_1v80 (only) | RTL and extracted head | met |
 | checks made in that run (project row) | cosim | at least 161 | 161 | tt_027C_1v80 (only) | RTL and extracted head | met |
 
-The worst 300 ns delays were 179.3 ns at tt_027C_1v80, 199.6 ns at
-ss_n40C_1v62, 149.0 ns at ff_085C_1v98 and 140.7 ns at ff_085C_1v62, of
-which the follower's lag was at most 69.3, 81.4, 52.6 and 54.3 ns (pulse
+The worst 300 ns delays were 144.6 ns at tt_027C_1v80, 177.2 ns at
+ss_n40C_1v62, 147.3 ns at ff_085C_1v98 and 134.5 ns at ff_085C_1v62, of
+which the follower's lag was at most 69.9, 81.4, 55.2 and 54.3 ns (pulse
 bench, from the input crossing the static trip point to FLAG at half of
 VDDA). Two heads excited 10 ns apart name the earlier head at every corner
-without mismatch, but over mismatch the head-to-head delay spread reaches
-35.1 ns, so a lead of about 38 ns is needed (doc/design_notes.rst). That
-row was measured once and analysed, and no circuit change was tried for
-it, so it stays unmet and listed in signoff/pending. The design review
+without mismatch and in all ten mismatch seeds at tt, where the two
+heads' delays differ by at most 8.0 ns. On another set of ten draws
+(the previous comparator cell's, scratch run) the same circuit differed
+by up to 12.0 ns, so the datasheet gives an ordering window of about
+14 ns. signoff/pending is empty. The design review
 findings and their tests are in doc/design_review.rst.
 
 The controller's RTL runs against the transistor top in the cosim bench,
@@ -119,22 +121,21 @@ cells and the block rows in the next table.
 | rail shifter offset | within 1 mV | 0.001 mV | tt_027C_1v80 |
 | ground shifter offset | within 1 mV | 0.009 mV | tt_027C_1v80 |
 | head bias unit current | at least 0.24 uA | 0.255 uA | ss_n40C_1v62 |
-| comparator delay at 34 mV overdrive | at most 200 ns | 138.2 ns | ss_n40C_1v62 |
+| comparator delay at 34 mV overdrive | at most 200 ns | 134.8 ns | ss_n40C_1v62 |
 
 The planted faults were all caught in that run. The next table lists
 them with the row that each fails.
 
 | Fault | Slip | Row it fails | Figure with the fault |
 |---|---|---|---|
-| replica_short_length | a rail replica follower whose length breaks the equal current density | tempco_trip | 66.0 mV at ff_085C_1v98 |
-| comparator_short_tail | comparator PMOS tail drawn at L = 0.5 um instead of 2 um | trip_current | 42.3 uA at tt_027C_1v80 |
+| replica_short_length | a rail replica follower whose length breaks the equal current density | tempco_trip | 66.6 mV at ff_085C_1v98 |
+| comparator_short_tail | comparator PMOS tail drawn at L = 0.5 um instead of 2 um | trip_current | 42.7 uA at tt_027C_1v80 |
 | capture_tie_priority | the controller's index search reversed, highest index wins a tie | capture_index | 5 events |
 | select_crossed_replica | the selector's replica connections crossed in its layout script | LVS of nowsem_select | mismatch |
 
-The comparator tail fault also moves the model: in one model bench run
-with it applied (outside CI), the comparator's fitted Q rose from 6.4 and
-7.8 fC to 12.4 and 12.6 fC, and the bench itself failed, because the
-comparator never made one falling decision at 15 mV.
+The comparator tail fault also stops the model bench: in one run with it
+applied (outside CI, tt), the bench failed before its fit, because the
+comparator never made a falling decision at 15 mV with two bias units.
 
 Plots are in doc/plots, made from the same run by `make plots`
 (doc/plots/make_datasheet_plots.py), and the layout picture of the six
@@ -176,28 +177,28 @@ The next table gives each bench's time in the CI run of section 2, as
 the longest single run at each corner in minutes. Runs share the 8 cores,
 so a run on an idle machine is shorter. Trip runs are the 30 mismatch
 samples of each corner, and order runs at tt include the 10 mismatch
-samples. The whole `.ci/run` took 16.8 minutes, of which the nowsem
-sign-off's benches took 14.5 minutes, its three faults 1.6 minutes and
+samples. The whole `.ci/run` took 14.4 minutes, of which the nowsem
+sign-off's benches took 13.0 minutes, its three faults 0.9 minutes and
 the head configuration under a minute.
 
 | Bench | Runs | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | ff_085C_1v62 |
 |---|---|---|---|---|---|
-| iq | 1 | 0.5 | | | |
-| iq_trip | 4 | 1.6 | 2.5 | 1.4 | 1.7 |
-| pulse | 4 | 6.2 | 6.9 | 6.4 | 6.3 |
-| trip | 120 | 0.4 | 0.7 | 0.4 | 0.4 |
-| tempco | 4 | 0.3 | 0.3 | 0.5 | 0.3 |
-| startup | 4 | 0.5 | 0.4 | 0.5 | 0.5 |
-| bias | 4 | 0.8 | 0.9 | 0.9 | 0.9 |
-| function | 4 | 1.8 | 1.7 | 1.8 | 1.9 |
-| order | 14 | 0.6 | 0.6 | 0.5 | 0.6 |
-| supply_step | 4 | 0.7 | 0.5 | 0.5 | 0.4 |
-| model | 1 | 1.7 | | | |
-| cosim | 1 | 1.5 | | | |
+| iq | 1 | 0.4 | | | |
+| iq_trip | 4 | 1.1 | 1.9 | 1.6 | 1.6 |
+| pulse | 4 | 5.5 | 6.1 | 6.0 | 5.5 |
+| trip | 120 | 0.3 | 0.5 | 0.3 | 0.4 |
+| tempco | 4 | 0.2 | 0.2 | 0.4 | 0.2 |
+| startup | 4 | 0.5 | 0.5 | 0.4 | 0.6 |
+| bias | 4 | 0.8 | 0.7 | 0.8 | 0.9 |
+| function | 4 | 1.4 | 1.5 | 1.6 | 1.4 |
+| order | 14 | 0.7 | 0.5 | 0.5 | 0.6 |
+| supply_step | 4 | 0.7 | 0.4 | 0.4 | 0.4 |
+| model | 1 | 1.4 | | | |
+| cosim | 1 | 1.2 | | | |
 | capture (no corner) | 1 | under 0.1 | | | |
-| flow (no corner) | 1 | 2.6 | | | |
-| fault replica_short_length (tempco) | 4 | 0.3 | 0.3 | 0.4 | 0.2 |
-| fault comparator_short_tail (iq_trip) | 1 | 1.5 | | | |
+| flow (no corner) | 1 | 2.7 | | | |
+| fault replica_short_length (tempco) | 4 | 0.2 | 0.2 | 0.3 | 0.2 |
+| fault comparator_short_tail (iq_trip) | 1 | 0.7 | | | |
 | fault capture_tie_priority (capture) | 1 | under 0.1 | | | |
 
 ## 4. Layout of the repository
