@@ -17,10 +17,22 @@ CHECKS = "corner slow setup_slack_ns {} hold_slack_ns {}\n" \
          "nets_checked 494\nunrouted_nets 0\n"
 
 
+# case file and its place in the flow's work folder
+LAYOUT = {
+    "route_log.txt":      ("logs", "5_2_route.log"),
+    "final_metrics.json": ("logs", "6_report.json"),
+    "route_drc.txt":      ("reports", "5_route_drc.rpt"),
+    "timing_checks.txt":  ("reports", "6_nowsem_checks.rpt"),
+}
+
+
 @pytest.fixture
 def work(tmp_path):
     folder = tmp_path / "flow_work"
-    shutil.copytree(CASE, folder)
+    for case, (kind, name) in LAYOUT.items():
+        target = folder / kind / BASE
+        target.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(os.path.join(CASE, case), target / name)
     return folder
 
 
