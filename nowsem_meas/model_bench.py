@@ -25,25 +25,48 @@ EDGE = 10e-9
 # ------------------------------------------------------------------
 # cases: name, SEL, POL, threshold, idle level
 # ------------------------------------------------------------------
-# The pulse bench's cases: both ends of each threshold range in every
-# mode, then the comparator's hand-over band. An excursion starts from
-# the nominal level, or 100 mV inside a threshold that lies past it.
-CASES = (
-    ("rail_1v55_under", 0, 1, 1.55,  1.80),
-    ("rail_1v55_over",  0, 0, 1.55,  1.45),
-    ("rail_1v95_under", 0, 1, 1.95,  2.05),
-    ("rail_1v95_over",  0, 0, 1.95,  1.80),
-    ("gnd_m0v15_under", 1, 1, -0.15, 0.0),
-    ("gnd_m0v15_over",  1, 0, -0.15, -0.25),
-    ("gnd_0v25_under",  1, 1, 0.25,  0.35),
-    ("gnd_0v25_over",   1, 0, 0.25,  0.0),
-    ("rail_1v58_under", 0, 1, 1.58,  1.80),
-    ("rail_1v58_over",  0, 0, 1.58,  1.48),
-    ("gnd_0v00_under",  1, 1, 0.0,   0.10),
-    ("gnd_0v00_over",   1, 0, 0.0,   -0.10),
-    ("gnd_0v05_under",  1, 1, 0.05,  0.15),
-    ("gnd_0v05_over",   1, 0, 0.05,  0.0),
-)
+# The pulse bench's cases, read from its deck so that the two benches
+# cannot drift apart: both ends of each threshold range in every mode,
+# then the comparator's hand-over band.
+PULSE_DECK = os.path.join(ROOT, "benches", "pulse.sp")
+CASE_NAMES = re.compile(r"^set names = \((.*)\)\s*$")
+CASE_VALUES = re.compile(r"^compose case_(sel|pol|thr|idle)\s+values\s+(.*)$")
+
+
+def pulse_cases(text):
+    """(name, SEL, POL, threshold, idle level) of every case in the
+    pulse deck's text, from its names line and its four compose lines."""
+    names, columns = None, {}
+    for line in text.splitlines():
+        found = CASE_NAMES.match(line)
+        if found:
+            if names is not None:
+                raise MeasureError("the pulse deck sets its case names twice")
+            names = found.group(1).split()
+        found = CASE_VALUES.match(line)
+        if found:
+            if found.group(1) in columns:
+                raise MeasureError(f"the pulse deck composes case_{found.group(1)} twice")
+            try:
+                columns[found.group(1)] = [float(word.strip("()")) for word in found.group(2).split()]
+            except ValueError:
+                raise MeasureError(f"case_{found.group(1)}: {found.group(2)!r} is not a list of numbers") from None
+    if not names:
+        raise MeasureError("the pulse deck names no cases")
+    for column in ("sel", "pol", "thr", "idle"):
+        if column not in columns:
+            raise MeasureError(f"the pulse deck composes no case_{column}")
+        if len(columns[column]) != len(names):
+            raise MeasureError(f"case_{column} holds {len(columns[column])} values for {len(names)} cases")
+    for column in ("sel", "pol"):
+        if any(value not in (0.0, 1.0) for value in columns[column]):
+            raise MeasureError(f"case_{column} holds a value other than 0 or 1")
+    return tuple((name, int(sel), int(pol), thr, idle) for name, sel, pol, thr, idle
+                 in zip(names, columns["sel"], columns["pol"], columns["thr"], columns["idle"]))
+
+
+with open(PULSE_DECK) as deck:
+    CASES = pulse_cases(deck.read())
 
 # head excursion: clear released at 1.01 us, edge at 1.5 us, 300 ns
 EXCURSION_START = 1.5e-6

@@ -283,3 +283,43 @@ def test_mode_offsets_are_means():
 def test_mode_offsets_need_every_mode():
     with pytest.raises(MeasureError):
         model_bench.mode_offsets([(0, 0, 0.0), (0, 1, 0.0), (1, 0, 0.0)])
+
+
+# ------------------------------------------------------------------
+# case table read from the pulse deck
+# ------------------------------------------------------------------
+DECK = """set names = ( gnd_m0v15_over rail_1v95_under )
+compose case_sel  values 1       0
+compose case_pol  values 0       1
+compose case_thr  values (-0.15) 1.95
+compose case_idle values (-0.25) 2.05
+"""
+
+
+def test_pulse_cases_known():
+    assert model_bench.pulse_cases(DECK) == (
+        ("gnd_m0v15_over", 1, 0, -0.15, -0.25),
+        ("rail_1v95_under", 0, 1, 1.95, 2.05),
+    )
+
+
+def test_pulse_cases_from_the_deck():
+    cases = model_bench.CASES
+    assert len(cases) == 14
+    assert cases[0] == ("rail_1v55_under", 0, 1, 1.55, 1.80)
+    assert cases[-1] == ("gnd_0v05_over", 1, 0, 0.05, 0.0)
+    assert {(sel, pol) for _, sel, pol, _, _ in cases} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    DECK.replace("compose case_idle values (-0.25) 2.05\n", ""),
+    DECK.replace("values 1       0", "values 1"),
+    DECK.replace("(-0.15) 1.95", "(-0.15) 1.9x"),
+    DECK.replace("values 0       1", "values 0       2"),
+    DECK + "compose case_pol  values 0 1\n",
+    DECK + "set names = ( a b )\n",
+])
+def test_pulse_cases_garbled(text):
+    with pytest.raises(MeasureError):
+        model_bench.pulse_cases(text)
