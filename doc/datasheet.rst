@@ -338,8 +338,9 @@ there is no mutual exclusion element. The controller then reports the
 lowest index and sets MULTI. An excursion on one head 10 ns ahead of
 another names the earlier head at every corner without mismatch and in
 every one of 10 mismatch seeds at tt, where the two heads' delays
-differ by at most 8.0 ns. On a second set of ten draws the difference
-reached 12.0 ns, so events closer than about 14 ns must be treated as
+differ by at most 8.0 ns (order bench, extracted head, sign-off run of
+section 9). On a second set of ten draws (scratch run, section 9) the
+difference reached 12.0 ns, so events closer than about 14 ns must be treated as
 simultaneous.
 
 Thresholds must lie within 1.55 to 1.95 V on the rail and -0.15 to
@@ -348,7 +349,8 @@ references are driven through at most 10 kohm with 2 pF, and the sense
 pins through at most 100 ohm, as in every testbench.
 
 A rail that settles exactly at its threshold raises the supply current
-to 18.8 uA at tt and up to 26.4 uA at ff 85 C 1.98 V.
+to 18.8 uA at tt and up to 26.4 uA at ff 85 C 1.98 V (iq_trip bench,
+extracted head, sign-off run of section 9).
 
 8. Plots
 --------

@@ -410,7 +410,7 @@ Two heads 10 ns apart over mismatch
   12.8, 11.8 and 9.8 ns.
 
   The spread was taken apart in scratch reruns of that run's ten order
-  decks (ngspice with the same settings, not kept). The kit divides the
+  decks (extracted leaves, ngspice with the same settings, not kept). The kit divides the
   threshold mismatch of a device by the square root of its mult
   parameter and uses mult nowhere else, so mult = 1e6 removes one
   device's mismatch and leaves its current. Without the comparator's
@@ -450,7 +450,7 @@ Two heads 10 ns apart over mismatch
 
   Fix: xmsp is drawn at L = 0.5 um, which gives about 2.6 uA at tt
   against the keeper's 0.1 uA (operating point of one 4/0.5 LVT PMOS
-  against the 4/2 diode at 0.2 uA, scratch deck). Its own mismatch no
+  against the 4/2 diode at 0.2 uA, kit devices in a scratch deck). Its own mismatch no
   longer matters, because it is no longer the limiting current. The
   redrawn cell extracts its devices in a new order, so the sign-off run
   draws a new set of ten. In that run every seed latched only the

@@ -132,13 +132,16 @@ the plan and the change alone, and simulated nothing.
      - The function rows run without mismatch draws, where the two
        heads of run B are identical. Over 10 mismatch seeds at tt the
        later head first latched in 6 seeds, because the delay spread
-       from head to head reached 35.1 ns. Most of it came from the
+       from head to head reached 35.1 ns (order bench, extracted head,
+       the earlier sign-off run). Most of it came from the
        comparator's first starved inverter, whose 0.2 uA pull-up less
        the 0.1 uA keeper set the rise of y. Its pull-up xmsp is now
        drawn at L = 0.5 um (about 2.6 uA), and every seed latches only
-       the earlier head, with a largest difference of 8.0 ns (12.0 ns
-       on the previous cell's draws). The datasheet gives an ordering
-       window of about 14 ns.
+       the earlier head, with a largest difference of 8.0 ns (order
+       bench, extracted head, CI run of commit b55871a), and 12.0 ns on
+       the previous cell's draws (scratch rerun of its extracted
+       netlist, doc/design_notes.rst section 1.6). The datasheet gives
+       an ordering window of about 14 ns.
      - order bench at every corner (nominal, row order) and over 10
        mismatch seeds at tt (row order_mismatch).
    * - 12
@@ -399,7 +402,7 @@ from the project's benches. A row marked Open has no fix yet.
        -0.15 V over) to +11.1% (rail 1.55 V under). The model is faster
        in every case that starts 100 mV inside its threshold (-1.3 to
        -13.3%). In the CI run after the comparator's pull-up change
-       (commit b55871a) the errors ran from -15.3% (ground -0.15 V
+       (commit b55871a, model against the extracted head) the errors ran from -15.3% (ground -0.15 V
        over) to +16.4% (rail 1.55 V under).
    * - 31
      - The capture bench has no route to the fitted parameters and an

@@ -100,7 +100,8 @@ bench, from the input crossing the static trip point to FLAG at half of
 VDDA). Two heads excited 10 ns apart name the earlier head at every corner
 without mismatch and in all ten mismatch seeds at tt, where the two
 heads' delays differ by at most 8.0 ns. On another set of ten draws
-(the previous comparator cell's, scratch run) the same circuit differed
+(the previous comparator cell's extracted netlist with the change,
+scratch run of the order bench) the same circuit differed
 by up to 12.0 ns, so the datasheet gives an ordering window of about
 14 ns. signoff/pending is empty. The design review
 findings and their tests are in doc/design_review.rst.
