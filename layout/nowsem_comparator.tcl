@@ -76,155 +76,15 @@ array set align {nmos bottom mirror bottom pair centre fold top reference bottom
 # Drawing helpers
 # ------------------------------------------------------------------
 
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-# m3 track of one net, at least long enough for the minimum area
-proc track {y x1 x2} {
-    if {$x2 - $x1 < 0.4} {set x1 [expr {$x1-0.2}]; set x2 [expr {$x2+0.2}]}
-    rect m3 [expr {$x1-0.17}] [expr {$y-0.17}] [expr {$x2+0.17}] [expr {$y+0.17}]
-}
-
-# m2 lines along y and along x
-proc lane {x y1 y2} {
-    rect m2 [expr {$x-0.07}] [expr {min($y1,$y2)}] [expr {$x+0.07}] [expr {max($y1,$y2)}]
-}
-
-proc hline {y x1 x2} {
-    rect m2 [expr {min($x1,$x2)-0.07}] [expr {$y-0.07}] [expr {max($x1,$x2)+0.07}] [expr {$y+0.07}]
-}
-
-# tap strip under a metal1 strip; type psd or nsd, long side either way
-proc tap {type x1 y1 x2 y2} {
-    if {$type eq "psd"} {set contact psc} else {set contact nsc}
-    rect m1 $x1 $y1 $x2 $y2
-    set x1 [expr {$x1+0.07}]; set y1 [expr {$y1+0.07}]
-    set x2 [expr {$x2-0.07}]; set y2 [expr {$y2-0.07}]
-    rect $type $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set yc [expr {($y1+$y2)/2.0}]
-        rect li       $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]
-        rect $contact [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
-        rect viali    [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
-    } else {
-        set xc [expr {($x1+$x2)/2.0}]
-        rect li       [expr {$xc-0.085}] $y1 [expr {$xc+0.085}] $y2
-        rect $contact [expr {$xc-0.085}] [expr {$y1+0.12}] [expr {$xc+0.085}] [expr {$y2-0.12}]
-        rect viali    [expr {$xc-0.085}] [expr {$y1+0.12}] [expr {$xc+0.085}] [expr {$y2-0.12}]
-    }
-}
-
-# kit device in a row; the generated cell is symmetric, so its box
-# centre is the gate centre. Pads are kept for the wiring below.
-proc device {name model w l x row} {
-    global pad base align x0
+# kit device standing on a row, at x from the axis
+proc place {name model w l x row} {
+    global base align
     switch $align($row) {
         bottom  {set y [expr {$base($row) + $w/2.0}]}
         top     {set y [expr {$base($row) - $w/2.0}]}
         default {set y $base($row)}
     }
-    box values [expr {$x0+$x}] $y [expr {$x0+$x}] $y
-    magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 1
-    select cell $name
-    set bb [box values]
-    move e [expr {$x0 + $x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    move n [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    select clear
-    set sd [expr {$l / 2.0 + 0.145}]
-    if {[string match *pfet* $model]} {set gy 0.32} else {set gy 0.275}
-    set gy [expr {$w / 2.0 + $gy}]
-    set pad($name,c) [list $x $y]
-    set pad($name,l) [list [expr {$x - $sd}] $y]
-    set pad($name,r) [list [expr {$x + $sd}] $y]
-    set pad($name,t) [list $x [expr {$y + $gy}]]
-    set pad($name,b) [list $x [expr {$y - $gy}]]
-    set pad($name,width)  $w
-    set pad($name,length) $l
-
-    # short gate pads grow outwards to the minimum metal1 area
-    if {$l < 0.5} {
-        rect m1 [expr {$x-0.145}] [expr {$y+$gy-0.115}] [expr {$x+0.145}] [expr {$y+$gy+0.175}]
-        rect m1 [expr {$x-0.145}] [expr {$y-$gy-0.175}] [expr {$x+0.145}] [expr {$y-$gy+0.115}]
-    }
-}
-
-# y on a drain or source pad, offset from its centre, clipped to the pad
-proc pad_y {name dy} {
-    global pad
-    set yc [lindex $pad($name,c) 1]
-    set half [expr {$pad($name,width) / 2.0 - 0.16}]
-    if {$half < 0} {set half 0}
-    return [expr {$yc + max(-$half, min($half, $dy))}]
-}
-
-# m2 riser from a drain or source pad to y, on the pad's outer edge, with
-# via1 on the pad at dy from its centre; end is via1 for a metal1 rail,
-# via2 for a track, or empty
-proc riser {name side y {end ""} {dy 0}} {
-    global pad
-    set x [lindex $pad($name,$side) 0]
-    set py [pad_y $name $dy]
-    if {$side eq "l"} {set x1 [expr {$x-0.13}]; set x2 [expr {$x+0.01}]} \
-    else              {set x1 [expr {$x-0.01}]; set x2 [expr {$x+0.13}]}
-    rect m2 $x1 [expr {min($py,$y)}] $x2 [expr {max($py,$y)}]
-    via1 $x $py
-    set xm [expr {($x1 + $x2) / 2.0}]
-    if {$end ne ""} {$end $xm $y}
-    return $xm
-}
-
-# m1 stub from a gate pad to a track, with a via stack onto the track
-proc gate {name side y} {
-    global pad
-    lassign $pad($name,$side) x py
-    rect m1 [expr {$x-0.13}] [expr {min($py,$y)}] [expr {$x+0.13}] [expr {max($py,$y)}]
-    stack $x $y
-}
-
-# m1 from the right pad of one device to the left pad of its neighbour
-proc bridge {left right y} {
-    global pad
-    set x1 [lindex $pad($left,r) 0]
-    set x2 [lindex $pad($right,l) 0]
-    rect m1 [expr {$x1-0.115}] [expr {$y-0.16}] [expr {$x2+0.115}] [expr {$y+0.16}]
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-# m1 stub from a drain or source pad to x, with via1 at x
-proc stub {name side x} {
-    global pad
-    lassign $pad($name,$side) px y
-    rect m1 [expr {min($px,$x)-0.115}] [expr {$y-0.13}] [expr {max($px,$x)+0.115}] [expr {$y+0.13}]
-    via1 $x $y
-}
-
-# metal1 along y from an nmos gate pad to the pmos gate pad above it
-proc gate_pair {n p} {
-    global pad
-    lassign $pad($n,t) x y1
-    lassign $pad($p,b) x y2
-    rect m1 [expr {$x-0.13}] [expr {$y1-0.115}] [expr {$x+0.13}] [expr {$y2+0.115}]
-}
-
-# drain pad joined to its own gate pad on the same side
-proc diode {name side gate} {
-    global pad
-    lassign $pad($name,$side) x y
-    lassign $pad($name,$gate) xg g
-    set half [expr {$pad($name,length) / 2.0 - 0.02}]
-    rect m1 [expr {$x-0.115}] [expr {min($y,$g)-0.115}] [expr {$x+0.115}] [expr {max($y,$g)+0.115}]
-    rect m1 [expr {min($x,$xg-$half)-0.115}] [expr {$g-0.115}] [expr {max($x,$xg+$half)+0.115}] [expr {$g+0.115}]
-}
-
-# metal1 plate over every contact of a dummy, stretched to y
-proc plate {name y} {
-    global pad
-    lassign $pad($name,c) x yc
-    set sd [expr {$pad($name,length) / 2.0 + 0.26}]
-    set gy [expr {[lindex $pad($name,t) 1] - $yc + 0.115}]
-    rect m1 [expr {$x-$sd}] [expr {min($yc-$gy, $y)}] [expr {$x+$sd}] [expr {max($yc+$gy, $y)}]
+    device $name $model $w $l $x $y
 }
 
 # ------------------------------------------------------------------
@@ -237,71 +97,71 @@ set pfet    sky130_fd_pr__pfet_01v8
 set plvt    sky130_fd_pr__pfet_01v8_lvt
 
 # sizes as in the schematic; dummies are named xd*
-#      name    model  w     l            x   row
+#     name    model  w     l            x   row
 # nmos pair, tails and bias diode
-device xdn0    $nfet  4     2        -9.00   nmos
-device xmn1    $nfet  4     2        -3.00   nmos
-device xmn2    $nfet  4     2         3.00   nmos
-device xdn1    $nfet  4     2         9.00   nmos
-device xmnt2   $nfet  2     2       -12.48   nmos
-device xmnt1   $nfet  2     2       -15.66   nmos
-device xmnt0   $nfet  2     2       -18.84   nmos
-device xmnb    $nfet  4     2       -22.02   nmos
+place xdn0    $nfet  4     2        -9.00   nmos
+place xmn1    $nfet  4     2        -3.00   nmos
+place xmn2    $nfet  4     2         3.00   nmos
+place xdn1    $nfet  4     2         9.00   nmos
+place xmnt2   $nfet  2     2       -12.48   nmos
+place xmnt1   $nfet  2     2       -15.66   nmos
+place xmnt0   $nfet  2     2       -18.84   nmos
+place xmnb    $nfet  4     2       -22.02   nmos
 
 # cascode reference and fold reference sink, left of the pmos pair
-device xmcr1   $nfet  0.42  10      -18.30   vcm_low
-device xmcr0   $nfet  0.42  10      -18.30   vcm_high
-device xmas    $nfet  2     2       -21.50   fold_sink
+place xmcr1   $nfet  0.42  10      -18.30   vcm_low
+place xmcr0   $nfet  0.42  10      -18.30   vcm_high
+place xmas    $nfet  2     2       -21.50   fold_sink
 
 # pmos pair in its own well
-device xdp0    $plvt  6     4        -9.00   pair
-device xmp3    $plvt  6     4        -3.00   pair
-device xmp4    $plvt  6     4         3.00   pair
-device xdp1    $plvt  6     4         9.00   pair
+place xdp0    $plvt  6     4        -9.00   pair
+place xmp3    $plvt  6     4        -3.00   pair
+place xmp4    $plvt  6     4         3.00   pair
+place xdp1    $plvt  6     4         9.00   pair
 
 # sink mirror and nmos cascodes
-device xmb1    $nfet  0.84  6        -8.29   mirror
-device xmc3    $nlvt  1     0.5      -3.80   mirror
-device xmc4    $nlvt  1     0.5       3.80   mirror
-device xmb2    $nfet  0.84  6         8.29   mirror
+place xmb1    $nfet  0.84  6        -8.29   mirror
+place xmc3    $nlvt  1     0.5      -3.80   mirror
+place xmc4    $nlvt  1     0.5       3.80   mirror
+place xmb2    $nfet  0.84  6         8.29   mirror
 
 # fold sources, pmos cascodes and pmos tails
-device xma1    $plvt  1     8       -12.63   fold
-device xmc1    $plvt  1     0.5      -7.20   fold
-device xmpt0   $plvt  4     2        -4.77   fold
-device xmpt1   $plvt  4     2        -1.59   fold
-device xmpt2   $plvt  4     2         1.59   fold
-device xmpt3   $plvt  4     2         4.77   fold
-device xmc2    $plvt  1     0.5       7.20   fold
-device xma2    $plvt  1     8        12.63   fold
+place xma1    $plvt  1     8       -12.63   fold
+place xmc1    $plvt  1     0.5      -7.20   fold
+place xmpt0   $plvt  4     2        -4.77   fold
+place xmpt1   $plvt  4     2        -1.59   fold
+place xmpt2   $plvt  4     2         1.59   fold
+place xmpt3   $plvt  4     2         4.77   fold
+place xmc2    $plvt  1     0.5       7.20   fold
+place xma2    $plvt  1     8        12.63   fold
 
 # output switches, one column a gate net: c2, z (keeper), y, z, w
-device xmin    $nfet  0.42  0.15     13.00   switch_n
-device xmkm    $nfet  0.42  0.15     14.40   switch_n
-device xmjn    $nfet  0.42  0.15     15.80   switch_n
-device xmwn    $nfet  0.42  0.15     17.20   switch_n
-device xmon    $nfet  0.42  0.15     18.60   switch_n
-device xmip    $pfet  0.42  0.15     13.00   switch_p
-device xmkq    $plvt  0.42  0.35     14.40   switch_p
-device xmjp    $pfet  0.42  0.15     15.80   switch_p
-device xmwp    $pfet  0.84  0.15     17.20   switch_p
-device xmop    $pfet  0.84  0.15     18.60   switch_p
+place xmin    $nfet  0.42  0.15     13.00   switch_n
+place xmkm    $nfet  0.42  0.15     14.40   switch_n
+place xmjn    $nfet  0.42  0.15     15.80   switch_n
+place xmwn    $nfet  0.42  0.15     17.20   switch_n
+place xmon    $nfet  0.42  0.15     18.60   switch_n
+place xmip    $pfet  0.42  0.15     13.00   switch_p
+place xmkq    $plvt  0.42  0.35     14.40   switch_p
+place xmjp    $pfet  0.42  0.15     15.80   switch_p
+place xmwp    $pfet  0.84  0.15     17.20   switch_p
+place xmop    $pfet  0.84  0.15     18.60   switch_p
 
 # output sinks under the switches, sources right of them
-device xmkn    $nfet  2     2       15.765   sink_high
-device xmtn    $nfet  8     2       18.945   sink_high
-device xmsn    $nfet  10    2       15.765   sink_low
-device xmkp    $plvt  2     2        18.84   fold
-device xmsp    $plvt  4     0.5      22.02   fold
-device xmtp    $plvt  4     2        25.20   fold
+place xmkn    $nfet  2     2       15.765   sink_high
+place xmtn    $nfet  8     2       18.945   sink_high
+place xmsn    $nfet  10    2       15.765   sink_low
+place xmkp    $plvt  2     2        18.84   fold
+place xmsp    $plvt  4     0.5      22.02   fold
+place xmtp    $plvt  4     2        25.20   fold
 
 # cascode gate source, pbias diode and fold reference stack
-device xmcs    $plvt  2     2       -22.41   reference
-device xmpb    $plvt  4     2       -19.23   reference
-device xmar0   $plvt  1     8       -13.06   reference
-device xmar1   $plvt  1     8        -3.88   reference
-device xmar2   $plvt  1     8         5.30   reference
-device xmar3   $plvt  1     8        14.48   reference
+place xmcs    $plvt  2     2       -22.41   reference
+place xmpb    $plvt  4     2       -19.23   reference
+place xmar0   $plvt  1     8       -13.06   reference
+place xmar1   $plvt  1     8        -3.88   reference
+place xmar2   $plvt  1     8         5.30   reference
+place xmar3   $plvt  1     8        14.48   reference
 
 # ------------------------------------------------------------------
 # Wells, taps and rails
@@ -337,10 +197,10 @@ foreach x {-12.00 12.00} {
 # outwards, and INS and INR run straight up from one gate to the other.
 
 # dummies: nmos to VSSA, pmos to sp and the well taps
-plate xdn0  $vssa_y
-plate xdn1  $vssa_y
-plate xdp0  $pair_y
-plate xdp1  $pair_y
+dummy xdn0  $vssa_y
+dummy xdn1  $vssa_y
+dummy xdp0  $pair_y
+dummy xdp1  $pair_y
 rect  m1  -11.76  [expr {$pair_y-0.13}]  -11.20  [expr {$pair_y+0.13}]
 rect  m1   11.20  [expr {$pair_y-0.13}]   11.76  [expr {$pair_y+0.13}]
 
