@@ -41,59 +41,13 @@ set height    10.38
 # Drawing helpers
 # ------------------------------------------------------------------
 
-# kit device centred at (x, y); pads are kept for the wiring below
-proc device {name model w l x y} {
-    global pad
-    box values $x $y $x $y
-    magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 1
-    select cell $name
-    set bb [box values]
-    move e [expr {$x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    move n [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    select clear
-    set sd [expr {$l / 2.0 + 0.145}]
-    if {[string match *pfet* $model]} {set gy 0.32} else {set gy 0.275}
-    set gy [expr {$w / 2.0 + $gy}]
-    set pad($name,l) [list [expr {$x - $sd}] $y]
-    set pad($name,r) [list [expr {$x + $sd}] $y]
-    set pad($name,t) [list $x [expr {$y + $gy}]]
-    set pad($name,b) [list $x [expr {$y - $gy}]]
-}
-
-# m2 riser from a drain or source pad to y, on the pad's outer edge,
-# with via1 at both ends
-proc riser {name side y} {
-    global pad
-    lassign $pad($name,$side) x py
-    if {$side eq "l"} {set x1 [expr {$x-0.13}]; set x2 [expr {$x+0.01}]} \
-    else              {set x1 [expr {$x-0.01}]; set x2 [expr {$x+0.13}]}
-    rect m2 $x1 [expr {min($py,$y)}] $x2 [expr {max($py,$y)}]
-    via1 $x $py
-    via1 $x $y
-}
-
 # metal1 strap along x over the gate pads of a row of long devices
 proc gate_strap {first last side} {
     global pad
     lassign $pad($first,$side) x1 y
     lassign $pad($last,$side)  x2
-    rect m1 [expr {$x1-3.98}] [expr {$y-0.13}] [expr {$x2+3.98}] [expr {$y+0.13}]
-}
-
-# metal1 from a drain pad to its own gate strap
-proc diode {name side gate} {
-    global pad
-    lassign $pad($name,$side) x y
-    set g [lindex $pad($name,$gate) 1]
-    rect m1 [expr {$x-0.115}] [expr {min($y,$g)-0.13}] [expr {$x+0.115}] [expr {max($y,$g)+0.13}]
-}
-
-# metal1 along y from an nmos gate pad to the pmos gate pad above it
-proc gate_pair {n p} {
-    global pad
-    lassign $pad($n,t) x y1
-    lassign $pad($p,b) x y2
-    rect m1 [expr {$x-0.13}] [expr {$y1-0.115}] [expr {$x+0.13}] [expr {$y2+0.115}]
+    set half [expr {$pad($first,length) / 2.0 - 0.02}]
+    rect m1 [expr {$x1-$half}] [expr {$y-0.13}] [expr {$x2+$half}] [expr {$y+0.13}]
 }
 
 # ------------------------------------------------------------------
@@ -136,24 +90,18 @@ rect viali    0.32  [expr {$vdda_y-0.085}] [expr {$width-0.32}]  [expr {$vdda_y+
 # ------------------------------------------------------------------
 
 # supplies
-riser xinvn r $vssa_y
-riser xinvp r $vdda_y
-riser xrs   r $vssa_y
-riser xgs   l $vdda_y
+riser xinvn r $vssa_y via1
+riser xinvp r $vdda_y via1
+riser xrs   r $vssa_y via1
+riser xgs   l $vdda_y via1
 
 # SEL and SELB gates meet in the channel
 gate_pair xinvn xinvp
 gate_pair xrs   xgs
 
-# the switches' outer gate pads grow to the minimum metal1 area
-lassign $pad(xrs,b) x y
-rect m1 [expr {$x-0.145}] [expr {$y-0.175}] [expr {$x+0.145}] [expr {$y+0.115}]
-lassign $pad(xgs,t) x y
-rect m1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.175}]
-
 # SELB: the inverter drains rise to one m2 line, which turns to the
 # switch gates along the channel
-riser xinvn l $row_p
+riser xinvn l $row_p via1
 rect  m2 [expr {[lindex $pad(xinvn,l) 0]-0.13}] [expr {$selb_y-0.13}] [expr {$x1+0.13}] [expr {$selb_y+0.13}]
 via1  $x1 $selb_y
 
@@ -177,16 +125,17 @@ set   x_gap [expr {($xa + $xb) / 2.0}]
 rect  m2 [expr {$x_gap-0.13}] $ya [expr {$x_gap+0.13}] $vdda_y
 via1  $x_gap $ya
 via1  $x_gap $vdda_y
-riser xpr r $vdda_y
+riser xpr r $vdda_y via1
 
 # NFOLLOW: xpr drain drops to the nmos diode, gates along the bottom
 riser      xpr l $row_n
+via1       {*}$pad(xnd,l)
 gate_strap xnp xnd b
 diode      xnd l b
 
 # VSSA
-riser xnp r $vssa_y
-riser xnd r $vssa_y
+riser xnp r $vssa_y via1
+riser xnd r $vssa_y via1
 
 # outputs
 via1  {*}$pad(xpn,l)
