@@ -7,11 +7,11 @@ xinvp   SELB     SEL      VDDA     VDDA  sky130_fd_pr__pfet_01v8      w=0.42 l=0
 xinvn   SELB     SEL      VSSA     VSSA  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, as the pull-up
 
 * reference diode and mirrors
-xpd     IBIAS    IBIAS    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.42/8 against 0.73/8 sources sets 0.35 uA a unit, lvt for IBIAS headroom
-xpn     NBIAS    IBIAS    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 1:1, 0.2 uA to the comparator nmos bias
-xpr     NFOLLOW  IBIAS    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 1:1, 0.2 uA to the rail sink diode
-xnd     NFOLLOW  NFOLLOW  VSSA     VSSA  sky130_fd_pr__nfet_01v8      w=0.5  l=8    ad=0.145  as=0.145  pd=1.58  ps=1.58   $ 0.5/8 against 0.87/8 sinks sets 0.35 uA a unit
-xnp     PBIAS    NFOLLOW  VSSA     VSSA  sky130_fd_pr__nfet_01v8      w=0.5  l=8    ad=0.145  as=0.145  pd=1.58  ps=1.58   $ 1:1, 0.2 uA to the comparator pmos bias
+xpd     IBIAS    IBIAS    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=16   ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ W/L of 0.42/8 against 0.73/8 sources, 13 um2 so the unit current spreads half as much, lvt for IBIAS headroom
+xpn     NBIAS    IBIAS    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=16   ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 1:1, 0.2 uA to the comparator nmos bias
+xpr     NFOLLOW  IBIAS    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=16   ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 1:1, 0.2 uA to the rail sink diode, as xpd for match
+xnd     NFOLLOW  NFOLLOW  VSSA     VSSA  sky130_fd_pr__nfet_01v8      w=0.88 l=16   ad=0.2552 as=0.2552 pd=2.34  ps=2.34   $ 0.88/16 against 0.87/8 sinks sets 0.35 uA a unit, 14 um2
+xnp     PBIAS    NFOLLOW  VSSA     VSSA  sky130_fd_pr__nfet_01v8      w=0.88 l=16   ad=0.2552 as=0.2552 pd=2.34  ps=2.34   $ 1:1, 0.2 uA to the comparator pmos bias
 
 * follower pair switches
 * The unselected pair is cut at its sinks' or sources' common node, not

@@ -24,10 +24,10 @@ source layout/draw.tcl
 
 set x0        1.00
 set x1        2.60
-set x2        8.10
-set x3        17.30
-set x4        26.50
-set width     31.50
+set x2        12.10
+set x3        29.30
+set x4        46.50
+set width     55.50
 
 set vssa_y    0.24
 set row_n     2.10
@@ -60,11 +60,11 @@ device xinvn  sky130_fd_pr__nfet_01v8      0.42  0.5   $x0  $row_n
 device xinvp  sky130_fd_pr__pfet_01v8      0.42  0.5   $x0  $row_p
 device xrs    sky130_fd_pr__nfet_01v8      2     0.15  $x1  $row_n
 device xgs    sky130_fd_pr__pfet_01v8      4     0.15  $x1  $row_p
-device xpn    sky130_fd_pr__pfet_01v8_lvt  0.42  8     $x2  $row_p
-device xpd    sky130_fd_pr__pfet_01v8_lvt  0.42  8     $x3  $row_p
-device xnp    sky130_fd_pr__nfet_01v8      0.5   8     $x3  $row_n
-device xpr    sky130_fd_pr__pfet_01v8_lvt  0.42  8     $x4  $row_p
-device xnd    sky130_fd_pr__nfet_01v8      0.5   8     $x4  $row_n
+device xpn    sky130_fd_pr__pfet_01v8_lvt  0.84  16    $x2  $row_p
+device xpd    sky130_fd_pr__pfet_01v8_lvt  0.84  16    $x3  $row_p
+device xnp    sky130_fd_pr__nfet_01v8      0.88  16    $x3  $row_n
+device xpr    sky130_fd_pr__pfet_01v8_lvt  0.84  16    $x4  $row_p
+device xnd    sky130_fd_pr__nfet_01v8      0.88  16    $x4  $row_n
 
 # ------------------------------------------------------------------
 # Wells and taps
