@@ -39,56 +39,6 @@ set vdda_y    8.44
 set height    8.92
 
 # ------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------
-
-# m3 track of one net
-proc track {y x1 x2} {
-    rect m3 [expr {$x1-0.17}] [expr {$y-0.17}] [expr {$x2+0.17}] [expr {$y+0.17}]
-}
-
-# kit device centred at (x, y); pads are kept for the wiring below
-proc device {name model w l x y} {
-    global pad
-    box values $x $y $x $y
-    magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 1
-    select cell $name
-    set bb [box values]
-    set dx [expr {$x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    set dy [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    move e $dx
-    move n $dy
-    select clear
-    set sd [expr {$l / 2.0 + 0.145}]
-    if {[string match *pfet* $model]} {set gy 0.32} else {set gy 0.275}
-    set gy [expr {$w / 2.0 + $gy}]
-    set pad($name,l) [list [expr {$x - $sd}] $y]
-    set pad($name,r) [list [expr {$x + $sd}] $y]
-    set pad($name,t) [list $x [expr {$y + $gy}]]
-    set pad($name,b) [list $x [expr {$y - $gy}]]
-}
-
-# m2 riser from a drain or source pad to y, with via1 on the pad; the
-# riser runs on the pad's outer edge to clear the gate's via stack
-proc riser {name side y} {
-    global pad
-    lassign $pad($name,$side) x py
-    if {$side eq "l"} {set x1 [expr {$x-0.13}]; set x2 [expr {$x+0.01}]} \
-    else              {set x1 [expr {$x-0.01}]; set x2 [expr {$x+0.13}]}
-    rect m2 $x1 [expr {min($py,$y)}] $x2 [expr {max($py,$y)}]
-    via1 $x $py
-}
-
-# m1 stub from a gate pad to a track, with a via stack onto the track
-proc gate {name side y} {
-    global pad
-    lassign $pad($name,$side) x py
-    rect m1 [expr {$x-0.13}] [expr {min($py,$y)}] [expr {$x+0.13}] [expr {max($py,$y)}]
-    via1 $x $y
-    via2 $x $y
-}
-
-# ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------
 # Column 0 is the SEL inverter. Each further column holds one

@@ -41,60 +41,14 @@ set height    37.54
 # Drawing helpers
 # ------------------------------------------------------------------
 
-# m2 line along y
-proc vline {x y1 y2} {
-    rect m2 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
-}
-
-# tap strip along y under a metal1 strip; type psd or nsd
-proc tap {type x y1 y2} {
-    if {$type eq "psd"} {set contact psc} else {set contact nsc}
-    rect m1       [expr {$x-0.24}]  $y1               [expr {$x+0.24}]  $y2
-    rect $type    [expr {$x-0.17}]  [expr {$y1+0.07}] [expr {$x+0.17}]  [expr {$y2-0.07}]
-    rect li       [expr {$x-0.085}] [expr {$y1+0.07}] [expr {$x+0.085}] [expr {$y2-0.07}]
-    rect $contact [expr {$x-0.085}] [expr {$y1+0.19}] [expr {$x+0.085}] [expr {$y2-0.19}]
-    rect viali    [expr {$x-0.085}] [expr {$y1+0.19}] [expr {$x+0.085}] [expr {$y2-0.19}]
-}
-
-# kit device centred at (x, y); pads are kept for the wiring below
-proc device {name model w l x y} {
-    global pad
-    box values $x $y $x $y
-    magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 1
-    select cell $name
-    set bb [box values]
-    move e [expr {$x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    move n [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    select clear
-    set sd [expr {$l / 2.0 + 0.145}]
-    set gy [expr {$w / 2.0 + 0.32}]
-    set pad($name,c)  [list $x $y]
-    set pad($name,l)  [list [expr {$x - $sd}] $y]
-    set pad($name,r)  [list [expr {$x + $sd}] $y]
-    set pad($name,t)  [list $x [expr {$y + $gy}]]
-    set pad($name,x2) [expr {$x + $sd + 0.115}]
-    set pad($name,gy) [expr {$gy + 0.115}]
-}
-
 # follower's own n-well, widened over a tap right of its source pad,
-# which the output line crosses; a dummy's plate covers the tap too
+# which the output line crosses; x2 is the tap's right edge
 proc follower_well {name} {
     global pad
     lassign $pad($name,c) x y
     rect nwell [expr {$x-2.47}] [expr {$y-2.00}] [expr {$x+3.10}] [expr {$y+2.00}]
-    tap  nsd   [expr {$x+2.73}] [expr {$y-1.20}] [expr {$y+1.20}]
+    tap  nsd   [expr {$x+2.49}] [expr {$y-1.20}] [expr {$x+2.97}] [expr {$y+1.20}]
     set pad($name,x2) [expr {$x+2.97}]
-}
-
-# metal1 plate over every contact of a dummy, stretched to the rail at y;
-# the plate reaches as far right as the tap, as far left as the pad
-proc dummy {name y} {
-    global pad
-    lassign $pad($name,c) x yc
-    set y1 [expr {min($yc - $pad($name,gy), $y)}]
-    set y2 [expr {max($yc + $pad($name,gy), $y)}]
-    set left [lindex $pad($name,l) 0]
-    rect m1 [expr {$left - 0.115}] $y1 $pad($name,x2) $y2
 }
 
 # ------------------------------------------------------------------
@@ -137,19 +91,19 @@ foreach dev $follower {
 
 # VDDA well of the sources, its tap strip on the right edge
 rect  nwell  [expr {$x_source-4.47}]  0.00  $width  $height
-tap   nsd    $x_tap  0.18  [expr {$height-0.18}]
+tap   nsd    [expr {$x_tap-0.24}]  0.18  [expr {$x_tap+0.24}]  [expr {$height-0.18}]
 
 # VDDA rails, bottom and top
 rect  m1  0.00  0.00                   $width  0.48
 rect  m1  0.00  [expr {$height-0.48}]  $width  $height
 
 # VSSA strip over a substrate tap, clear of the VDDA rails
-tap   psd    $vssa_x  0.62  [expr {$height-0.62}]
+tap   psd    [expr {$vssa_x-0.24}]  0.62  [expr {$vssa_x+0.24}]  [expr {$height-0.62}]
 
 # dummies
-dummy xdf0  $vdda_y
+dummy xdf0  $vdda_y                  $pad(xdf0,x2)
 dummy xds0  $vdda_y
-dummy xdf1  [expr {$height-0.24}]
+dummy xdf1  [expr {$height-0.24}]  $pad(xdf1,x2)
 dummy xds1  [expr {$height-0.24}]
 
 # follower drains
@@ -172,14 +126,14 @@ for {set i 1} {$i < 6} {incr i} {
     rect m1 [expr {$x1-0.115}] [expr {$yc-0.13}] [expr {$x2+0.115}] [expr {$yc+0.13}]
     if {[lindex $order $i] eq "r"} {via1 $x_gr $yc} else {via1 $x_gs $yc}
 }
-vline $x_gs  0.00  [expr {$y(5)+0.16}]
-vline $x_gr  0.00  [expr {$y(3)+0.16}]
+lane  $x_gs      0.00  [expr {$y(5)+0.16}]  0.13
+lane  $x_gr      0.00  [expr {$y(3)+0.16}]  0.13
 
 # source sources
 foreach dev [lrange $source 1 5] {
     via1 {*}$pad($dev,r)
 }
-vline $x_psrc 0.00 [expr {$y(5)+0.16}]
+lane  $x_psrc    0.00  [expr {$y(5)+0.16}]  0.13
 
 # ------------------------------------------------------------------
 # Gates
@@ -192,9 +146,9 @@ foreach dev [lrange $follower 1 5] kind [lrange $order 1 5] {
 foreach dev [lrange $source 1 5] {
     via1 {*}$pad($dev,t)
 }
-vline $x_lgnd    [expr {[lindex $pad(xfs0,t) 1]-0.16}]  $height
-vline $x_vrefl   [expr {[lindex $pad(xfr,t) 1]-0.16}]   $height
-vline $x_source  [expr {[lindex $pad(xss0,t) 1]-0.16}]  $height
+lane  $x_lgnd    [expr {[lindex $pad(xfs0,t) 1]-0.16}]  $height  0.13
+lane  $x_vrefl   [expr {[lindex $pad(xfr,t) 1]-0.16}]   $height  0.13
+lane  $x_source  [expr {[lindex $pad(xss0,t) 1]-0.16}]  $height  0.13
 
 # ------------------------------------------------------------------
 # Ports

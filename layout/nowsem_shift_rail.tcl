@@ -38,63 +38,6 @@ set width     16.74
 set height    17.84
 
 # ------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------
-
-# m2 line along y
-proc vline {x y1 y2} {
-    rect m2 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
-}
-
-# substrate tap strip under a VSSA metal1 strip
-proc ptap {x1 y1 x2 y2} {
-    rect m1    $x1 $y1 $x2 $y2
-    set x1 [expr {$x1+0.07}]; set y1 [expr {$y1+0.07}]
-    set x2 [expr {$x2-0.07}]; set y2 [expr {$y2-0.07}]
-    rect psd   $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set yc [expr {($y1+$y2)/2.0}]
-        rect li    $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]
-        rect psc   [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
-        rect viali [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
-    } else {
-        set xc [expr {($x1+$x2)/2.0}]
-        rect li    [expr {$xc-0.085}] $y1 [expr {$xc+0.085}] $y2
-        rect psc   [expr {$xc-0.085}] [expr {$y1+0.12}] [expr {$xc+0.085}] [expr {$y2-0.12}]
-        rect viali [expr {$xc-0.085}] [expr {$y1+0.12}] [expr {$xc+0.085}] [expr {$y2-0.12}]
-    }
-}
-
-# kit device centred at (x, y); pads are kept for the wiring below
-proc device {name model w l x y} {
-    global pad
-    box values $x $y $x $y
-    magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 1
-    select cell $name
-    set bb [box values]
-    move e [expr {$x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    move n [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    select clear
-    set sd [expr {$l / 2.0 + 0.145}]
-    set gy [expr {$w / 2.0 + 0.275}]
-    set pad($name,c)  [list $x $y]
-    set pad($name,l)  [list [expr {$x - $sd}] $y]
-    set pad($name,r)  [list [expr {$x + $sd}] $y]
-    set pad($name,t)  [list $x [expr {$y + $gy}]]
-    set pad($name,sd) [expr {$sd + 0.115}]
-    set pad($name,gy) [expr {$gy + 0.115}]
-}
-
-# metal1 plate over every contact of a dummy, stretched to the rail at y
-proc dummy {name y} {
-    global pad
-    lassign $pad($name,c) x yc
-    set y1 [expr {min($yc - $pad($name,gy), $y)}]
-    set y2 [expr {max($yc + $pad($name,gy), $y)}]
-    rect m1 [expr {$x - $pad($name,sd)}] $y1 [expr {$x + $pad($name,sd)}] $y2
-}
-
-# ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------
 
@@ -128,9 +71,9 @@ set sink      {xds0 xss0 xss1 xsr xss2 xss3 xds1}
 # ------------------------------------------------------------------
 
 # VSSA rails over substrate taps, top, bottom and right
-ptap  0.00                  0.00                      $width               0.48
-ptap  0.00                  [expr {$height-0.48}]     $width               $height
-ptap  [expr {$x_tap-0.24}]  0.00                      [expr {$x_tap+0.24}] $height
+tap   psd  0.00                  0.00                      $width               0.48
+tap   psd  0.00                  [expr {$height-0.48}]     $width               $height
+tap   psd  [expr {$x_tap-0.24}]  0.00                      [expr {$x_tap+0.24}] $height
 
 # VDDA strip, clear of the VSSA rails
 rect  m1  0.00  0.62  0.48  [expr {$height-0.62}]
@@ -162,14 +105,14 @@ for {set i 1} {$i < 6} {incr i} {
     rect m1 [expr {$x1-0.115}] [expr {$yc-0.13}] [expr {$x2+0.115}] [expr {$yc+0.13}]
     if {[lindex $order $i] eq "r"} {via1 $x_rr $yc} else {via1 $x_rs $yc}
 }
-vline $x_rs  0.00  [expr {$y(5)+0.16}]
-vline $x_rr  0.00  [expr {$y(3)+0.16}]
+lane  $x_rs     0.00  [expr {$y(5)+0.16}]  0.13
+lane  $x_rr     0.00  [expr {$y(3)+0.16}]  0.13
 
 # sink sources
 foreach dev [lrange $sink 1 5] {
     via1 {*}$pad($dev,r)
 }
-vline $x_nsink 0.00 [expr {$y(5)+0.16}]
+lane  $x_nsink  0.00  [expr {$y(5)+0.16}]  0.13
 
 # ------------------------------------------------------------------
 # Gates
@@ -182,9 +125,9 @@ foreach dev [lrange $follower 1 5] kind [lrange $order 1 5] {
 foreach dev [lrange $sink 1 5] {
     via1 {*}$pad($dev,t)
 }
-vline $x_rail   [expr {[lindex $pad(xfs0,t) 1]-0.16}]  $height
-vline $x_vrefh  [expr {[lindex $pad(xfr,t) 1]-0.16}]   $height
-vline $x_sink   [expr {[lindex $pad(xss0,t) 1]-0.16}]  $height
+lane  $x_rail   [expr {[lindex $pad(xfs0,t) 1]-0.16}]  $height  0.13
+lane  $x_vrefh  [expr {[lindex $pad(xfr,t) 1]-0.16}]   $height  0.13
+lane  $x_sink   [expr {[lindex $pad(xss0,t) 1]-0.16}]  $height  0.13
 
 # ------------------------------------------------------------------
 # Ports
