@@ -13,18 +13,22 @@ KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
 
 .PHONY: sim test unit signoff deps cases lock clean layout layout-png signoff-head crossings plots capture flow
 
+# Every target that simulates or reads the drawn cells draws them first,
+# because the configurations name the extracted layout of each cell.
+
 # function bench at the typical corner, with the flags at each checkpoint
-sim:
+sim: layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	@grep -E '^(run A|check [0-9]+)' $(RUNLOG)
 
-# unit tests of the measurement code, then the whole sign-off run
-test: unit layout signoff signoff-head
+# unit tests of the measurement code and the layout, then the whole
+# sign-off run
+test: unit signoff signoff-head
 
-unit: deps
+unit: deps layout
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 deps:
@@ -44,10 +48,10 @@ layout-png: layout
 	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(DRAWN:%=build/extracted/%.gds)
 
 # controller bench and reset test in Icarus, and its stock sky130hd flow
-capture:
+capture: layout
 	signoff sim $(CONFIG) capture --corner $(CORNER)
 
-flow:
+flow: layout
 	signoff sim $(CONFIG) flow --corner $(CORNER)
 
 # datasheet plots from the last whole sign-off run in build/signoff/nowsem
@@ -61,7 +65,7 @@ signoff-head: layout
 
 # shortest benches at the corner crossings, outside CI; the table of
 # rows is left in build/signoff/crossings/spec/table.md, failures too
-crossings:
+crossings: layout
 	-signoff run crossings/crossings.toml
 	@cat build/signoff/crossings/spec/table.md
 
