@@ -64,11 +64,19 @@ foreach celsius -40 27 85
     let low = mode_thr - 0.1
     alter $source dc = low
     op
+    if i(vibias) lt 1e-7
+      echo "tempco: head bias under 0.1 uA at an operating point of $name at $celsius C"
+      quit 1
+    end
     let low = v($node)
     let out_low = v(xhead.cmp)
     let high = mode_thr + 0.1
     alter $source dc = high
     op
+    if i(vibias) lt 1e-7
+      echo "tempco: head bias under 0.1 uA at an operating point of $name at $celsius C"
+      quit 1
+    end
     let high = v($node)
     let out_high = v(xhead.cmp)
     if out_low gt half
@@ -86,6 +94,10 @@ foreach celsius -40 27 85
       let middle = (low + high) / 2
       alter $source dc = middle
       op
+      if i(vibias) lt 1e-7
+        echo "tempco: head bias under 0.1 uA at an operating point of $name at $celsius C"
+        quit 1
+      end
       let middle = v($node)
       let out_middle = v(xhead.cmp)
       if out_middle gt half

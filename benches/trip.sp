@@ -74,11 +74,19 @@ foreach name $names
   let low = mode_thr - 0.05
   alter $source dc = low
   op
+  if i(vibias) lt 1e-7
+    echo "trip: head bias under 0.1 uA at an operating point of $name"
+    quit 1
+  end
   let low = v($node)
   let out_low = v(xhead.cmp)
   let high = mode_thr + 0.05
   alter $source dc = high
   op
+  if i(vibias) lt 1e-7
+    echo "trip: head bias under 0.1 uA at an operating point of $name"
+    quit 1
+  end
   let high = v($node)
   let out_high = v(xhead.cmp)
   if out_low gt half
@@ -97,6 +105,10 @@ foreach name $names
     let middle = (low + high) / 2
     alter $source dc = middle
     op
+    if i(vibias) lt 1e-7
+      echo "trip: head bias under 0.1 uA at an operating point of $name"
+      quit 1
+    end
     let middle = v($node)
     let out_middle = v(xhead.cmp)
     if out_middle gt half

@@ -48,6 +48,25 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+# ngspice's note when gmin and source stepping have failed and an
+# operating point comes from a short transient instead
+FALLBACK = "Transient op started"
+
+
+def solved_points(folder):
+    """Refuses a run whose log shows an operating point that came from
+    ngspice's transient fallback, whose end state need not be a DC
+    solution and can decide a bisection step."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if FALLBACK in line:
+                raise MeasureError(f"run.log line {number}: an operating point fell "
+                                   f"back to a transient ({line.strip()!r})")
+
+
 # ------------------------------------------------------------------
 # pulse: detection, delay and follower lag of each excursion
 # ------------------------------------------------------------------
@@ -76,6 +95,7 @@ def pulse_case(data, trip, edge, half):
 
 
 def post_pulse(folder):
+    solved_points(folder)
     half = supply() / 2
     missed = {"300ns": 0, "100ns": 0}
     delays = []
@@ -142,6 +162,7 @@ def bracket_trip(path, half):
 
 
 def post_trip(folder):
+    solved_points(folder)
     half = supply() / 2
     ranges = {"0": [], "1": []}
     for name, sel, threshold in case_lines(folder, "trip_case", 3):
@@ -158,6 +179,7 @@ def post_trip(folder):
 
 
 def post_tempco(folder):
+    solved_points(folder)
     half = supply() / 2
     trips = {}
     thresholds = {}

@@ -198,6 +198,38 @@ def test_tempco_missing_temperature_fails(monkeypatch, capsys, tmp_path):
 
 
 # ------------------------------------------------------------------
+# operating points of the searches
+# ------------------------------------------------------------------
+# fallback_log.txt holds the lines ngspice 45 prints when gmin and
+# source stepping fail and the operating point comes from a transient;
+# gmin_log.txt holds those of an ordinary gmin-stepped solution.
+def with_log_lines(folder, case, position):
+    lines = (folder / "run.log").read_text().splitlines()
+    extra = open(os.path.join(CASES, case)).read().splitlines()
+    at = {"first": 1, "last": len(lines)}[position]
+    (folder / "run.log").write_text("\n".join(lines[:at] + extra + lines[at:]) + "\n")
+
+
+@pytest.mark.parametrize("bench", ["trip", "tempco", "pulse"])
+@pytest.mark.parametrize("position", ["first", "last"])
+def test_transient_fallback_fails_the_search(monkeypatch, capsys, tmp_path, bench, position):
+    folder = case_folder(tmp_path, f"{bench}_run")
+    with_log_lines(folder, "fallback_log.txt", position)
+    code, values = run(monkeypatch, capsys, bench, str(folder))
+    assert code == 1
+    assert values == {}
+
+
+@pytest.mark.parametrize("bench", ["trip", "tempco", "pulse"])
+def test_gmin_stepping_alone_passes(monkeypatch, capsys, tmp_path, bench):
+    folder = case_folder(tmp_path, f"{bench}_run")
+    with_log_lines(folder, "gmin_log.txt", "first")
+    code, values = run(monkeypatch, capsys, bench, str(folder))
+    assert code == 0
+    assert values
+
+
+# ------------------------------------------------------------------
 # bias
 # ------------------------------------------------------------------
 def test_bias_start_time_known_answer(monkeypatch, capsys, tmp_path):
