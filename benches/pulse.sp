@@ -19,6 +19,10 @@ Nowsem pulse bench: 300 ns and 100 ns excursions past the static trip point
 .param hd=0 csel=0 cpol=1 cthr=1.55 cidle=1.8
 .param pa=0 pb=0
 
+* one case alone when only is its index, every case when it is -1
+.param only=-1
+.csparam only={only}
+
 .param en0=1 en1=1 en2=1 en3=1
 .param sel0={hd==0 ? csel : 0} sel1={hd==1 ? csel : 0} sel2={hd==2 ? csel : 0} sel3={hd==3 ? csel : 0}
 .param pol0={hd==0 ? cpol : 1} pol1={hd==1 ? cpol : 1} pol2={hd==2 ? cpol : 1} pol3={hd==3 ? cpol : 1}
@@ -57,6 +61,7 @@ vclr clr_s 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 2.6u 0 2.605u {vdd} 3.6u {vdd} 3.605u
 
 .save v(vdda) v(rail0) v(rail1) v(rail2) v(rail3) v(lgnd0) v(lgnd1) v(lgnd2) v(lgnd3)
 .save v(flag0) v(flag1) v(flag2) v(flag3)
+.save v(xdut.ibias0) v(xdut.ibias1) v(xdut.ibias2) v(xdut.ibias3)
 .save v(xdut.xhead0.ins) v(xdut.xhead1.ins) v(xdut.xhead2.ins) v(xdut.xhead3.ins)
 .save v(xdut.xhead0.inr) v(xdut.xhead1.inr) v(xdut.xhead2.inr) v(xdut.xhead3.inr)
 .save v(xdut.xhead0.cmp) v(xdut.xhead1.cmp) v(xdut.xhead2.cmp) v(xdut.xhead3.cmp)
@@ -85,15 +90,23 @@ let out_idle = 0
 let out_trip = 0
 let out_middle = 0
 let count = 0
+let index = 0
 let bracket_in = vector(2)
 let bracket_out = vector(2)
 let i = 0
 foreach name $names
-  let mode_head = i - 4 * floor(i / 4)
-  let mode_sel = case_sel[i]
-  let mode_pol = case_pol[i]
-  let mode_thr = case_thr[i]
-  let mode_idle = case_idle[i]
+  let index = i
+  let i = i + 1
+  if only ge 0
+    if index ne only
+      continue
+    end
+  end
+  let mode_head = index - 4 * floor(index / 4)
+  let mode_sel = case_sel[index]
+  let mode_pol = case_pol[index]
+  let mode_thr = case_thr[index]
+  let mode_idle = case_idle[index]
   let mode_dir = 1 - 2 * mode_pol
   set h = $&mode_head
   if mode_sel = 0
@@ -111,7 +124,9 @@ foreach name $names
     set edge = fall
   end
 
-  * static trip point, bisected from 100 mV either side
+  * static trip point, bisected from 100 mV either side; every operating
+  * point must find the head's bias diode conducting, because one that
+  * ngspice reached from a dead core would decide the bracket wrongly
   alterparam hd = $&mode_head
   alterparam csel = $&mode_sel
   alterparam cpol = $&mode_pol
@@ -125,11 +140,19 @@ foreach name $names
   op
   let supply = v(vdda)
   let half = supply / 2
+  if v(vdda) - v(xdut.ibias$h) lt 0.15
+    echo "pulse: bias line of head $h off at an operating point of $name"
+    quit 1
+  end
   let idle_end = v($node)
   let out_idle = v(xdut.xhead{$h}.cmp)
   let trip_end = mode_thr + mode_dir * 0.1
   alter $source dc = trip_end
   op
+  if v(vdda) - v(xdut.ibias$h) lt 0.15
+    echo "pulse: bias line of head $h off at an operating point of $name"
+    quit 1
+  end
   let trip_end = v($node)
   let out_trip = v(xdut.xhead{$h}.cmp)
   if mode_dir * (out_idle - half) gt 0
@@ -145,6 +168,10 @@ foreach name $names
     let middle = (idle_end + trip_end) / 2
     alter $source dc = middle
     op
+    if v(vdda) - v(xdut.ibias$h) lt 0.15
+      echo "pulse: bias line of head $h off at an operating point of $name"
+      quit 1
+    end
     let middle = v($node)
     let out_middle = v(xdut.xhead{$h}.cmp)
     if mode_dir * (out_middle - half) gt 0
@@ -182,7 +209,6 @@ foreach name $names
   tran 1n 5u
   wrdata pulse_{$name}.txt v({$pin}{$h}) v(xdut.xhead{$h}.ins) v(xdut.xhead{$h}.inr) v(flag{$h})
   echo "pulse_case $name $&mode_head $&mode_sel $edge $&mode_thr"
-  let i = i + 1
 end
 .endc
 .end

@@ -241,3 +241,58 @@ def test_run_without_its_end_line_fails(tmp_path):
 def test_run_with_an_error_line_fails(tmp_path):
     problem = small_run(tmp_path, "broken", 'print v(nowhere)\necho "model_deck_done divider"\n')
     assert problem is not None
+
+
+# ------------------------------------------------------------------
+# comparator run folders
+# ------------------------------------------------------------------
+# Every decision of both copies comes COMPARE_NS after the difference
+# crosses zero, at nbias currents of 0.2 and 0.4 uA.
+COMPARE_NS = 100.0
+
+
+def comparator_folders(tmp_path, undecided=None):
+    """Synthetic comparator runs at every common mode. undecided names
+    one (edge, overdrive) at which copy 1 of the first common mode never
+    switches."""
+    for index, cm in enumerate(model_bench.COMPARATOR_MODES):
+        folder = tmp_path / f"comparator_{cm * 1000:.0f}mv"
+        folder.mkdir()
+        points, edges, stop = model_bench.comparator_schedule(cm)
+        diff = [(t, v - cm) for t, v in points]
+        outputs = {"1": [(0.0, 0.0)], "2": [(0.0, 0.0)]}
+        for start, sign, overdrive in edges:
+            edge = "rise" if sign > 0 else "fall"
+            t_in = start + model_bench.EDGE * model_bench.IDLE_OFFSET / (model_bench.IDLE_OFFSET + overdrive)
+            t_out = t_in + COMPARE_NS * 1e-9
+            for copy in ("1", "2"):
+                if copy == "1" and index == 0 and (edge, overdrive) == undecided:
+                    continue
+                level = outputs[copy][-1][1]
+                target = 2 * HALF if sign > 0 else 0.0
+                outputs[copy] += [(t_out - 1e-9, level), (t_out + 1e-9, target)]
+        for copy in ("1", "2"):
+            outputs[copy].append((stop, outputs[copy][-1][1]))
+        write_columns(folder / "comparator_waves.txt", [diff, diff, outputs["1"], outputs["2"]])
+        write_columns(folder / "comparator_currents.txt",
+                      [[(0.0, -0.2e-6), (stop, -0.2e-6)], [(0.0, -0.4e-6), (stop, -0.4e-6)]])
+
+
+def test_comparator_runs_known_answer(tmp_path):
+    comparator_folders(tmp_path)
+    points, unit = model_bench.measure_comparator({"SIGNOFF_DIR": str(tmp_path)}, HALF)
+    assert unit == pytest.approx(0.2e-6)
+    assert len(points) == 2 * 2 * len(model_bench.OVERDRIVES) * len(model_bench.COMPARATOR_MODES)
+    for edge, overdrive, current, measured in points:
+        assert measured == pytest.approx(COMPARE_NS * 1e-9, abs=0.05e-9)
+    assert sorted({round(current * 1e9) for _, _, current, _ in points}) == [200, 400]
+    assert {edge for edge, _, _, _ in points} == {"rise", "fall"}
+
+
+@pytest.mark.parametrize("undecided", [("fall", 0.015), ("rise", 0.080)])
+def test_comparator_without_a_decision_fails_plainly(tmp_path, undecided):
+    comparator_folders(tmp_path, undecided)
+    with pytest.raises(MeasureError) as failure:
+        model_bench.measure_comparator({"SIGNOFF_DIR": str(tmp_path)}, HALF)
+    edge, overdrive = undecided
+    assert f"no {edge} decision at {overdrive * 1e3:.0f} mV" in str(failure.value)
