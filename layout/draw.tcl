@@ -35,6 +35,13 @@ proc stack {x y} {
     via2 $x $y
 }
 
+# via3 with its metal pads, metal3 long along x
+proc via3 {x y} {
+    rect m3   [expr {$x-0.19}] [expr {$y-0.17}] [expr {$x+0.19}] [expr {$y+0.17}]
+    rect m4   [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
 # m3 track of one net, stretched to the minimum area when short
 proc track {y x1 x2} {
     if {$x2 - $x1 < 0.37} {set x1 [expr {$x1-0.2}]; set x2 [expr {$x2+0.2}]}
@@ -103,6 +110,23 @@ proc device {name model w l x y {grow 1}} {
     }
 }
 
+# any kit generator cell, its bounding box centred at (x, y) after a
+# turn of angle degrees; args are the generator's own parameters
+proc generated {name model x y angle args} {
+    global draw_dx
+    box values [expr {$draw_dx+$x}] $y [expr {$draw_dx+$x}] $y
+    magic::gencell sky130::$model $name {*}$args
+    select cell $name
+    if {$angle != 0} {
+        rotate $angle
+        select cell $name
+    }
+    set bb [box values]
+    move e [expr {$draw_dx + $x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+    move n [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    select clear
+}
+
 # y on a drain or source pad, offset from its centre, clipped to the pad
 proc pad_y {name dy} {
     global pad
@@ -167,6 +191,16 @@ proc stub {name side x} {
     lassign $pad($name,$side) px y
     rect m1 [expr {min($px,$x)-0.115}] [expr {$y-0.13}] [expr {max($px,$x)+0.115}] [expr {$y+0.13}]
     via1 $x $y
+}
+
+# metal1 along x over one side's gate pads, from the first device to the last
+proc gate_strap {first last side} {
+    global pad
+    lassign $pad($first,$side) x1 y
+    set x2 [lindex $pad($last,$side) 0]
+    set h1 [expr {$pad($first,length) / 2.0 - 0.02}]
+    set h2 [expr {$pad($last,length) / 2.0 - 0.02}]
+    rect m1 [expr {$x1-$h1}] [expr {$y-0.115}] [expr {$x2+$h2}] [expr {$y+0.115}]
 }
 
 # metal1 along y from an nmos gate pad to the pmos gate pad above it
