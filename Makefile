@@ -6,8 +6,9 @@ CORNER  := tt_027C_1v80
 PYTHON  := python3
 RUNLOG  := build/signoff/nowsem.sim.function/spec/function/$(CORNER)/run.log
 
-DRAWN     := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_ground nowsem_head_bias \
+HEAD      := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_ground nowsem_head_bias \
              nowsem_comparator
+DRAWN     := $(HEAD) nowsem_lockout nowsem_bias
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
 
@@ -38,10 +39,10 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -f $@ || { echo "layout: $< did not write $@"; exit 1; }
 
-# picture of the drawn leaves, from the GDS that signoff extract writes
+# picture of the drawn head leaves, from the GDS that signoff extract writes
 layout-png: layout
-	signoff extract signoff/head.toml $(DRAWN)
-	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(DRAWN:%=build/extracted/%.gds)
+	signoff extract signoff/head.toml $(HEAD)
+	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(HEAD:%=build/extracted/%.gds)
 
 # controller bench and reset test in Icarus, and its stock sky130hd flow
 capture:
