@@ -3,8 +3,7 @@ Nowsem lockout bench: FLAG to LOCKN delay, one flag at a time
 * lockout_delay.sp  --  lockout NOR4 delay, both edges, four inputs
 * ------------------------------------------------------------------
 * Each FLAG comes from a copy of the head's flag buffer, whose input is
-* an inverter fed with 10 ns edges. Flag k is high from k + 0.5 us to
-* k + 1 us, the others low.
+* an inverter fed with 10 ns edges.
 
 * ------------------------------------------------------------------
 * supply
@@ -27,6 +26,7 @@ xon FLAG  FLAGB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xop FLAG  FLAGB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends flagdriver
 
+* flag k high from k + 0.5 to k + 1 us, the others low
 vf0   f0_s 0 pwl(0 0 0.5u 0 0.51u {vdd} 1.0u {vdd} 1.01u 0)
 vf1   f1_s 0 pwl(0 0 1.5u 0 1.51u {vdd} 2.0u {vdd} 2.01u 0)
 vf2   f2_s 0 pwl(0 0 2.5u 0 2.51u {vdd} 3.0u {vdd} 3.01u 0)
