@@ -38,19 +38,6 @@ set vdda_y    9.90
 set height    10.38
 
 # ------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------
-
-# metal1 strap along x over the gate pads of a row of long devices
-proc gate_strap {first last side} {
-    global pad
-    lassign $pad($first,$side) x1 y
-    lassign $pad($last,$side)  x2
-    set half [expr {$pad($first,length) / 2.0 - 0.02}]
-    rect m1 [expr {$x1-$half}] [expr {$y-0.13}] [expr {$x2+$half}] [expr {$y+0.13}]
-}
-
-# ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------
 
