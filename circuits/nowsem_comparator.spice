@@ -36,13 +36,17 @@ xmcr1 vcm   vcn   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.121
 * ==================================================================
 * Input stage
 * ==================================================================
-* nmos pair
-xmn1  a1    INS   sn    VSSA  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ 8 um2 regular vt, small gate load
-xmn2  a2    INR   sn    VSSA  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58
+* nmos pair, two fingers a side in common centroid
+xmn1a a1    INS   sn    VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58    $ 8 um2 a side regular vt, small gate load
+xmn1b a1    INS   sn    VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmn2a a2    INR   sn    VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmn2b a2    INR   sn    VSSA  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* pmos pair, well on its common source
-xmp3  b1    INS   sp    sp    sky130_fd_pr__pfet_01v8_lvt w=6    l=4    ad=1.74   as=1.74   pd=12.58 ps=12.58   $ 24 um2 for offset, well bootstraps the gate load
-xmp4  b2    INR   sp    sp    sky130_fd_pr__pfet_01v8_lvt w=6    l=4    ad=1.74   as=1.74   pd=12.58 ps=12.58
+* pmos pair, well on its common source, two fingers a side
+xmp3a b1    INS   sp    sp    sky130_fd_pr__pfet_01v8_lvt w=3    l=4    ad=0.87   as=0.87   pd=6.58  ps=6.58    $ 24 um2 a side for offset, well bootstraps the gate load
+xmp3b b1    INS   sp    sp    sky130_fd_pr__pfet_01v8_lvt w=3    l=4    ad=0.87   as=0.87   pd=6.58  ps=6.58
+xmp4a b2    INR   sp    sp    sky130_fd_pr__pfet_01v8_lvt w=3    l=4    ad=0.87   as=0.87   pd=6.58  ps=6.58
+xmp4b b2    INR   sp    sp    sky130_fd_pr__pfet_01v8_lvt w=3    l=4    ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * ==================================================================
 * Folded cascode summing
@@ -50,8 +54,10 @@ xmp4  b2    INR   sp    sp    sky130_fd_pr__pfet_01v8_lvt w=6    l=4    ad=1.74 
 * The fold sources carry about 1.5 times the nmos tail, so the cascode
 * on the idle side never cuts off and the sink mirror stays alive after
 * deep saturation.
-xma1  a1    vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58    $ strong inversion, low gm for matching
-xma2  a2    vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xma1a a1    vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=8    ad=0.145  as=0.145  pd=1.58  ps=1.58    $ strong inversion, low gm for matching, two fingers a side
+xma1b a1    vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=8    ad=0.145  as=0.145  pd=1.58  ps=1.58
+xma2a a2    vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=8    ad=0.145  as=0.145  pd=1.58  ps=1.58
+xma2b a2    vpa   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=8    ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * cascodes
 xmc1  c1    vpa   a1    VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58    $ weak inversion, shares the source gate
@@ -61,8 +67,10 @@ xmc4  c2    vcn   b2    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29 
 
 * The sink mirror holds the pmos drains near 0.2 V, so the pmos pair
 * stays saturated down to 0.15 V at ff 85 C 1.62 V.
-xmb1  b1    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=6    ad=0.2436 as=0.2436 pd=2.26  ps=2.26    $ 5 um2, offset against the settling of c1
-xmb2  b2    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=6    ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmb1a b1    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=6    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 5 um2 a side, offset against the settling of c1
+xmb1b b1    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=6    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmb2a b2    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=6    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmb2b b2    c1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=6    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ==================================================================
 * Output stage
