@@ -41,6 +41,11 @@ proc track {y x1 x2} {
     rect m3 [expr {$x1-0.17}] [expr {$y-0.17}] [expr {$x2+0.17}] [expr {$y+0.17}]
 }
 
+# m3 track of one net along y
+proc track_y {x y1 y2} {
+    rect m3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
+}
+
 # m2 lines along y and along x; half is half the width
 proc lane {x y1 y2 {half 0.07}} {
     rect m2 [expr {$x-$half}] [expr {min($y1,$y2)}] [expr {$x+$half}] [expr {max($y1,$y2)}]
@@ -112,15 +117,27 @@ proc pad_y {name dy} {
     return [expr {$yc + max(-$half, min($half, $dy))}]
 }
 
-# metal1 plate over every contact of a dummy, stretched to y and, when
-# x2 is given, right to x2 (a tap beside the dummy)
+# metal1 ring over every contact of a dummy, its sides stretched to y
+# and, when x2 is given, a bar from its nearer side out to x2 (a tap
+# beside the dummy). A ring never forms wide metal, which a plate over a long
+# or wide dummy would, with its larger spacing to every neighbour.
 proc dummy {name y {x2 ""}} {
     global pad
     lassign $pad($name,c) x yc
-    set sd [expr {$pad($name,length) / 2.0 + 0.26}]
-    set gy [expr {[lindex $pad($name,t) 1] - $yc + 0.115}]
-    if {$x2 eq ""} {set x2 [expr {$x+$sd}]}
-    rect m1 [expr {$x-$sd}] [expr {min($yc-$gy, $y)}] $x2 [expr {max($yc+$gy, $y)}]
+    set sd [expr {$pad($name,length) / 2.0 + 0.145}]
+    set gy [expr {[lindex $pad($name,t) 1] - $yc}]
+    set y1 [expr {min($yc-$gy, $y) - 0.115}]
+    set y2 [expr {max($yc+$gy, $y) + 0.115}]
+    foreach side {-1 1} {
+        set xs [expr {$x + $side*$sd}]
+        rect m1 [expr {$xs-0.115}] $y1 [expr {$xs+0.115}] $y2
+        set yb [expr {$yc + $side*$gy}]
+        rect m1 [expr {$x-$sd-0.115}] [expr {$yb-0.115}] [expr {$x+$sd+0.115}] [expr {$yb+0.115}]
+    }
+    if {$x2 ne ""} {
+        set xs [expr {$x2 > $x ? $x+$sd : $x-$sd}]
+        rect m1 [expr {min($xs,$x2)}] [expr {$yc-0.13}] [expr {max($xs,$x2)}] [expr {$yc+0.13}]
+    }
 }
 
 # ------------------------------------------------------------------
@@ -185,6 +202,24 @@ proc diode {name side gate} {
     set half [expr {$pad($name,length) / 2.0 - 0.02}]
     rect m1 [expr {$x-0.115}] [expr {min($y,$g)-0.115}] [expr {$x+0.115}] [expr {max($y,$g)+0.115}]
     rect m1 [expr {min($x,$xg-$half)-0.115}] [expr {$g-0.115}] [expr {max($x,$xg+$half)+0.115}] [expr {$g+0.115}]
+}
+
+# Drains of a cross-coupled quad meeting at its centre: pads at xl and
+# xr on the lower row yl and the upper row yu. The net on the lower left
+# and upper right pads crosses on m2, the other on m3, both turning at
+# mid-height.
+proc cross {xl xr yl yu} {
+    set ym [expr {($yl + $yu) / 2.0}]
+    via1  $xl $yl
+    lane  $xl $yl $ym
+    hline $ym $xl $xr
+    lane  $xr $ym $yu
+    via1  $xr $yu
+    stack $xr $yl
+    stack $xl $yu
+    track_y $xr $yl $ym
+    track $ym $xl $xr
+    track_y $xl $ym $yu
 }
 
 # ------------------------------------------------------------------
