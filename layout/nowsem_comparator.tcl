@@ -17,13 +17,15 @@ source layout/draw.tcl
 # Geometry (um)
 # ------------------------------------------------------------------
 # Every x below is taken from the axis of the input pairs, which rect
-# shifts right by x0. From the bottom: the VSSA rail, the NMOS pair with
-# its tails, the PMOS pair in its own well on sp, a second VSSA rail
-# under the sink mirror and the NMOS cascodes, the fold sources and
-# PMOS tails, the VDDA rail, and the fold reference stack above it. The
-# bias diodes and the cascode reference fill the left. The output stage
-# stands on the right as its own block: switch rows either side of a
-# short channel, sinks stacked below and sources to the right.
+# shifts right by x0. From the bottom: the VSSA rail, the NMOS pair
+# between its tails and the output sinks, the INS and INR buses, the
+# PMOS pair as a quad in its own well on sp, a second VSSA rail under
+# the sink mirror quad, the PMOS tails, the VDDA rail, the fold source
+# quad and the fold reference stack above it. The bias diodes and the
+# cascode reference fill the left. The output stage stands on the right
+# as its own block: switch rows either side of a short channel, sinks
+# stacked below and sources to the right. The four cascodes stand in
+# two columns at its left edge, so c2 reaches it in about 1 um.
 
 set x0           24.50
 set draw_dx      $x0
@@ -32,28 +34,37 @@ set xmax         27.10
 
 set vssa_y       0.24
 set nmos_y       1.30
-set t_sn         6.20
-set t_nb         6.84
-set pair_y       10.80
-set t_sp         14.90
-set t_jog        15.54
-set vssa2_y      16.24
-set vssa2_end    12.00
-set mirror_y     17.20
+set a1_y         1.60
+set sn_y         2.70
+set a2_y         3.10
+set t_inr        4.20
+set t_nb         4.90
+set t_ins        5.60
+set pair_low     8.60
+set pair_high    12.90
+set t_vcn        13.20
+set t_b1         14.30
+set t_b2         15.45
+set sp_y         15.15
+set vssa2_y      15.94
+set vssa2_end    8.60
+set mirror_low   17.05
+set mirror_high  18.65
+set cascode_n    17.85
+set t_c1         19.14
+set well_y       19.50
+set t_vpa        22.59
+set t_a1         23.50
 set fold_y       24.00
 set t_pb         24.32
 set vdda_y       24.94
+set t_a2         24.96
+set t_a1_fold    25.60
+set source_low   26.05
+set source_high  27.75
 set reference_y  25.80
-set well_y       19.50
-set height       30.60
-
-# channel tracks between the sink mirror and the fold sources
-set t_c2         18.62
-set t_vcn        19.26
-set t_sp2        20.03
-set t_c1         21.31
-set t_a          21.95
-set t_vpa        22.59
+set stack_y      29.20
+set height       31.00
 
 # output block: sinks, switch rows and the channel levels between them
 set sink_high    16.00
@@ -63,12 +74,18 @@ set switch_p     19.90
 set block_well   19.30
 set level_low    18.20
 set level_high   19.25
+set t_c2         18.62
 
 # row of each device: base y and how the device stands on it
-array set base  [list nmos $nmos_y mirror $mirror_y pair $pair_y fold $fold_y reference $reference_y \
+array set base  [list nmos $nmos_y fold $fold_y reference $reference_y stack $stack_y \
+                      pair_low $pair_low pair_high $pair_high \
+                      mirror_low $mirror_low mirror_high $mirror_high cascode_n $cascode_n \
+                      source_low $source_low source_high $source_high \
                       vcm_low 8.20 vcm_high 10.00 fold_sink 12.60 \
                       switch_n $switch_n switch_p $switch_p sink_high $sink_high sink_low $sink_low]
-array set align {nmos bottom mirror bottom pair centre fold top reference bottom
+array set align {nmos bottom fold top reference bottom stack bottom
+                 pair_low centre pair_high centre mirror_low centre mirror_high centre
+                 cascode_n centre source_low centre source_high centre
                  vcm_low centre vcm_high centre fold_sink centre
                  switch_n top switch_p bottom sink_high top sink_low top}
 
@@ -96,13 +113,16 @@ set nlvt    sky130_fd_pr__nfet_01v8_lvt
 set pfet    sky130_fd_pr__pfet_01v8
 set plvt    sky130_fd_pr__pfet_01v8_lvt
 
-# sizes as in the schematic; dummies are named xd*
+# sizes as in the schematic; dummies are named xd*. Each matched group
+# is a common-centroid quad or row with a dummy at both ends of a row.
 #     name    model  w     l            x   row
-# nmos pair, tails and bias diode
-place xdn0    $nfet  4     2        -9.00   nmos
-place xmn1    $nfet  4     2        -3.00   nmos
-place xmn2    $nfet  4     2         3.00   nmos
-place xdn1    $nfet  4     2         9.00   nmos
+# nmos pair A B B A, tails and bias diode
+place xdn0    $nfet  2     2        -7.95   nmos
+place xmn1a   $nfet  2     2        -4.77   nmos
+place xmn2a   $nfet  2     2        -1.59   nmos
+place xmn2b   $nfet  2     2         1.59   nmos
+place xmn1b   $nfet  2     2         4.77   nmos
+place xdn1    $nfet  2     2         7.95   nmos
 place xmnt2   $nfet  2     2       -12.48   nmos
 place xmnt1   $nfet  2     2       -15.66   nmos
 place xmnt0   $nfet  2     2       -18.84   nmos
@@ -113,27 +133,47 @@ place xmcr1   $nfet  0.42  10      -18.30   vcm_low
 place xmcr0   $nfet  0.42  10      -18.30   vcm_high
 place xmas    $nfet  2     2       -21.50   fold_sink
 
-# pmos pair in its own well
-place xdp0    $plvt  6     4        -9.00   pair
-place xmp3    $plvt  6     4        -3.00   pair
-place xmp4    $plvt  6     4         3.00   pair
-place xdp1    $plvt  6     4         9.00   pair
+# pmos pair quad in its own well
+place xdp0    $plvt  3     4        -7.77   pair_low
+place xmp3a   $plvt  3     4        -2.59   pair_low
+place xmp4a   $plvt  3     4         2.59   pair_low
+place xdp1    $plvt  3     4         7.77   pair_low
+place xdp2    $plvt  3     4        -7.77   pair_high
+place xmp4b   $plvt  3     4        -2.59   pair_high
+place xmp3b   $plvt  3     4         2.59   pair_high
+place xdp3    $plvt  3     4         7.77   pair_high
 
-# sink mirror and nmos cascodes
-place xmb1    $nfet  0.84  6        -8.29   mirror
-place xmc3    $nlvt  1     0.5      -3.80   mirror
-place xmc4    $nlvt  1     0.5       3.80   mirror
-place xmb2    $nfet  0.84  6         8.29   mirror
+# sink mirror quad
+place xdb0    $nfet  0.42  6       -16.37   mirror_low
+place xmb1a   $nfet  0.42  6        -9.19   mirror_low
+place xmb2a   $nfet  0.42  6        -2.01   mirror_low
+place xdb1    $nfet  0.42  6         5.17   mirror_low
+place xdb2    $nfet  0.42  6       -16.37   mirror_high
+place xmb2b   $nfet  0.42  6        -9.19   mirror_high
+place xmb1b   $nfet  0.42  6        -2.01   mirror_high
+place xdb3    $nfet  0.42  6         5.17   mirror_high
 
-# fold sources, pmos cascodes and pmos tails
-place xma1    $plvt  1     8       -12.63   fold
-place xmc1    $plvt  1     0.5      -7.20   fold
+# cascodes beside the output block, nmos below pmos
+place xmc3    $nlvt  1     0.5       9.72   cascode_n
+place xmc4    $nlvt  1     0.5      11.40   cascode_n
+place xmc1    $plvt  1     0.5       9.72   fold
+place xmc2    $plvt  1     0.5      11.40   fold
+
+# pmos tails
 place xmpt0   $plvt  4     2        -4.77   fold
 place xmpt1   $plvt  4     2        -1.59   fold
 place xmpt2   $plvt  4     2         1.59   fold
 place xmpt3   $plvt  4     2         4.77   fold
-place xmc2    $plvt  1     0.5       7.20   fold
-place xma2    $plvt  1     8        12.63   fold
+
+# fold source quad under the fold reference stack, on its pitch
+place xdf0    $plvt  0.5   8       -13.06   source_low
+place xma2a   $plvt  0.5   8        -3.88   source_low
+place xma1a   $plvt  0.5   8         5.30   source_low
+place xdf1    $plvt  0.5   8        14.48   source_low
+place xdf2    $plvt  0.5   8       -13.06   source_high
+place xma1b   $plvt  0.5   8        -3.88   source_high
+place xma2b   $plvt  0.5   8         5.30   source_high
+place xdf3    $plvt  0.5   8        14.48   source_high
 
 # output switches, one column a gate net: c2, z (keeper), y, z, w
 place xmin    $nfet  0.42  0.15     13.00   switch_n
@@ -158,17 +198,17 @@ place xmtp    $plvt  4     2        25.20   fold
 # cascode gate source, pbias diode and fold reference stack
 place xmcs    $plvt  2     2       -22.41   reference
 place xmpb    $plvt  4     2       -19.23   reference
-place xmar0   $plvt  1     8       -13.06   reference
-place xmar1   $plvt  1     8        -3.88   reference
-place xmar2   $plvt  1     8         5.30   reference
-place xmar3   $plvt  1     8        14.48   reference
+place xmar0   $plvt  1     8       -13.06   stack
+place xmar1   $plvt  1     8        -3.88   stack
+place xmar2   $plvt  1     8         5.30   stack
+place xmar3   $plvt  1     8        14.48   stack
 
 # ------------------------------------------------------------------
 # Wells, taps and rails
 # ------------------------------------------------------------------
 
 # VSSA rails over substrate taps, joined along the left edge; the
-# second rail stops short of the output block
+# second rail stops short of the cascodes
 tap   psd  $xmin  0.00                   $xmax       0.48
 tap   psd  $xmin  [expr {$vssa2_y-0.24}] $vssa2_end  [expr {$vssa2_y+0.24}]
 tap   psd  $xmin  0.62                   [expr {$xmin+0.48}]  [expr {$vssa2_y-0.38}]
@@ -181,70 +221,164 @@ rect  nwell 12.40  $block_well   $xmax  $well_y
 rect  m1    $xmin  [expr {$vdda_y-0.24}]  $xmax  [expr {$vdda_y+0.24}]
 tap   nsd   [expr {$xmin+0.20}]  [expr {$vdda_y-0.24}]  [expr {$xmax-0.20}]  [expr {$vdda_y+0.24}]
 
-# well of the pmos pair, tied to sp at both ends
-rect  nwell -12.50  [expr {$pair_y-3.60}]  12.50  [expr {$pair_y+3.60}]
-foreach x {-12.00 12.00} {
-    tap nsd [expr {$x-0.24}] [expr {$pair_y-3.10}] [expr {$x+0.24}] [expr {$pair_y+3.10}]
-    rect m1 [expr {$x-0.13}] [expr {$pair_y+3.00}] [expr {$x+0.13}] [expr {$t_sp+0.16}]
-    stack $x $t_sp
+# well of the pmos pair, tapped at both ends and tied to sp by a strap
+# over the quad
+set y1 [expr {$pair_low - 2.30}]
+set y2 [expr {$pair_high + 2.30}]
+rect  nwell -11.25  $y1  11.25  $y2
+foreach x {-10.75 10.75} {
+    tap nsd [expr {$x-0.24}] [expr {$y1+0.50}] [expr {$x+0.24}] [expr {$y2-0.50}]
+    rect m1 [expr {$x-0.13}] [expr {$y2-0.60}] [expr {$x+0.13}] $sp_y
 }
+rect  m1  -10.99  [expr {$sp_y-0.13}]  10.99  [expr {$sp_y+0.13}]
 
 # ------------------------------------------------------------------
-# Input pairs
+# NMOS pair
 # ------------------------------------------------------------------
-# Both pairs stand side by side, mirrored about x = 0, with a dummy at
-# each end. Their common sources meet in the middle, their drains leave
-# outwards, and INS and INR run straight up from one gate to the other.
+# The B fingers share a2 in the middle, each A finger shares sn with
+# its B neighbour, and the two A drains meet under the row on metal2.
 
-# dummies: nmos to VSSA, pmos to sp and the well taps
 dummy xdn0  $vssa_y
 dummy xdn1  $vssa_y
-dummy xdp0  $pair_y
-dummy xdp1  $pair_y
-rect  m1  -11.76  [expr {$pair_y-0.13}]  -11.20  [expr {$pair_y+0.13}]
-rect  m1   11.20  [expr {$pair_y-0.13}]   11.76  [expr {$pair_y+0.13}]
 
+foreach {left right} {xmn1a xmn2a  xmn2b xmn1b} {
+    via1 [bridge $left $right $sn_y] $sn_y
+}
+via1  [bridge xmn2a xmn2b $a2_y] $a2_y
+via1  [lindex $pad(xmn1a,l) 0] $a1_y
+via1  [lindex $pad(xmn1b,r) 0] $a1_y
+hline $a1_y [lindex $pad(xmn1a,l) 0] [lindex $pad(xmn1b,r) 0]
+
+# ------------------------------------------------------------------
 # INS and INR
-gate_pair xmn1 xmp3
-gate_pair xmn2 xmp4
+# ------------------------------------------------------------------
+# Each input has one bus across the pairs, two nmos gates and one gate
+# of the lower pmos row from below. Through that gate's poly it reaches
+# the diagonal gate of the upper row in the gap between the rows, INS
+# on metal1 and INR on metal3, so that a2 passes on metal2. The buses
+# have equal length either side of the NBIAS track. INR's crossing is
+# wider by what its risers are shorter, so that both inputs run
+# 17.4 um of wire.
 
-# sn
-set yn [lindex $pad(xmn1,c) 1]
-bridge xmn1 xmn2 $yn
-via1  0  $yn
-lane  0  $yn $t_sn
-via2  0  $t_sn
-
-# sp rises straight from the pair to the middle of the pmos tails
-set yt [lindex $pad(xmpt0,c) 1]
-bridge xmp3 xmp4 $pair_y
-via1  0  $pair_y
-lane  0  $pair_y $yt
-via2  0  $t_sp
-via2  0  $t_sp2
-track $t_sp  -12.00  12.00
-
-# a1 and a2 rise through the gaps beside the pmos pair, then step in
-# between the sink mirror and the nmos cascodes
-foreach side {-1 1} dev {xmn1 xmn2} end {l r} {
-    set x  [expr {$side * 6.00}]
-    set xj [expr {$side * 4.60}]
-    stub  $dev $end $x
-    lane  $x $yn $t_jog
-    via2  $x $t_jog
-    track $t_jog [expr {min($x,$xj)}] [expr {max($x,$xj)}]
-    via2  $xj $t_jog
-    lane  $xj $t_jog $t_a
-    via2  $xj $t_a
+set x_bus [lindex $pad(xmn1b,c) 0]
+foreach {bus n1 n2 low} [list $t_ins xmn1a xmn1b xmp3a  $t_inr xmn2a xmn2b xmp4a] {
+    foreach dev [list $n1 $n2] {
+        gate $dev t $bus
+    }
+    lassign $pad($low,b) x y
+    via1  $x $y
+    lane  $x $bus $y
+    via2  $x $bus
+    track $bus [expr {-$x_bus}] $x_bus
 }
 
-# b1 and b2 straight up to the sink mirror drains
-foreach dev {xmp3 xmp4} mirror {xmb1 xmb2} end {l r} {
-    riser $dev $end [lindex $pad($mirror,c) 1]
+set yl [expr {[lindex $pad(xmp3a,t) 1] + 0.115}]
+set yu [expr {[lindex $pad(xmp3b,b) 1] - 0.115}]
+set ym [expr {($yl + $yu) / 2.0}]
+rect    m1 -1.13 [expr {$yl-0.23}] -0.87 [expr {$ym+0.07}]
+rect    m1 -1.13 [expr {$ym-0.07}]  1.13 [expr {$ym+0.07}]
+rect    m1  0.87 [expr {$ym-0.07}]  1.13 [expr {$yu+0.23}]
+stack    1.70 [lindex $pad(xmp4a,t) 1]
+stack   -1.70 [lindex $pad(xmp4b,b) 1]
+track_y  1.70 [lindex $pad(xmp4a,t) 1] $ym
+track   $ym -1.70 1.70
+track_y -1.70 $ym [lindex $pad(xmp4b,b) 1]
+
+# ------------------------------------------------------------------
+# PMOS pair
+# ------------------------------------------------------------------
+# sp joins the inner pads of each row in the middle, the lower row's
+# on a line under the quad to the dummies, the upper row's up to the
+# strap, which also ties the dummies and the well. The lower row's
+# drains rise from their pads, the upper row's from stubs just outside
+# them, and b1 and b2 cross on metal3 above the quad.
+
+foreach {left right y} [list xmp3a xmp4a $pair_low  xmp4b xmp3b $pair_high] {
+    bridge $left $right $y
 }
-foreach dev {xmb1 xmb2} end {r l} {
-    via1 {*}$pad($dev,$end)
+set y_sp_low [expr {[lindex $pad(xmp3a,b) 1] - 0.43}]
+rect  m1  -0.13  $y_sp_low   0.13  $pair_low
+rect  m1  -0.13  $pair_high  0.13  $sp_y
+set x [lindex $pad(xdp1,l) 0]
+rect  m1  [expr {-$x}]  [expr {$y_sp_low-0.13}]  $x  [expr {$y_sp_low+0.13}]
+
+foreach {low high x} {xdp0 xdp2 -10.75  xdp1 xdp3 10.75} {
+    dummy $low  $pair_high $x
+    dummy $low  $y_sp_low
+    dummy $high $sp_y      $x
 }
+
+foreach {dev end track} [list xmp3a l $t_b1  xmp4a r $t_b2] {
+    riser $dev $end $track via2
+}
+foreach {dev end x track} [list xmp4b l -5.20 $t_b2  xmp3b r 5.20 $t_b1] {
+    stub $dev $end $x
+    lane $x $pair_high $track
+    via2 $x $track
+}
+
+# ------------------------------------------------------------------
+# Sink mirror and nmos cascodes
+# ------------------------------------------------------------------
+
+# VSSA: outer pads to the dummies, dummies down to the rail
+foreach {dummy_low dummy_high} {xdb0 xdb2  xdb1 xdb3} {
+    dummy $dummy_low  $vssa2_y
+    dummy $dummy_high $mirror_low
+}
+foreach {left right y} [list xdb0 xmb1a $mirror_low  xmb2a xdb1 $mirror_low \
+                             xdb2 xmb2b $mirror_high xmb1b xdb3 $mirror_high] {
+    bridge $left $right $y
+}
+
+# c1 on every gate: both columns, then across the upper row
+gate_pair xmb1a xmb2b
+gate_pair xmb2a xmb1b
+set yg [lindex $pad(xmb1b,t) 1]
+rect  m1 [lindex $pad(xmb2b,t) 0] [expr {$yg-0.115}] [lindex $pad(xmb1b,t) 0] [expr {$yg+0.115}]
+stack -1.00 $yg
+track $t_c1 -1.00 [lindex $pad(xmc3,r) 0]
+
+# b1 crosses on metal2, b2 on metal3
+set xl [lindex $pad(xmb1a,r) 0]
+set xr [lindex $pad(xmb2a,l) 0]
+cross   $xl $xr $mirror_low $mirror_high
+lane    $xl $t_b1 $mirror_low
+via2    $xl $t_b1
+track_y $xr $t_b2 $mirror_low
+track   $t_b1 $xl [lindex $pad(xmc3,l) 0]
+track   $t_b2 -5.20 [lindex $pad(xmc4,l) 0]
+
+# cascodes: vcn on a strap under both, sources from the b tracks
+lassign $pad(xmc3,b) x3 yb
+lassign $pad(xmc4,b) x4
+rect  m1 [expr {$x3-0.23}] [expr {$yb-0.115}] [expr {$x4+0.23}] [expr {$yb+0.115}]
+set x_vcn [expr {($x3 + $x4) / 2.0}]
+via1  $x_vcn $yb
+lane  $x_vcn $t_vcn $yb
+via2  $x_vcn $t_vcn
+foreach {dev track} [list xmc3 $t_b1  xmc4 $t_b2] {
+    lassign $pad($dev,l) x y
+    via2 $x $track
+    lane $x $track $y
+    via1 $x $y
+}
+
+# c1 and c2 rise from the nmos cascodes to the pmos ones
+set yt [lindex $pad(xmc1,c) 1]
+foreach {low high} {xmc3 xmc1  xmc4 xmc2} {
+    lassign $pad($low,r) x y
+    via1 $x $y
+    lane $x $y $yt
+    via1 $x $yt
+}
+via2  [lindex $pad(xmc3,r) 0] $t_c1
+
+# c2 to the output block, about 1 um
+set x_c2 [lindex $pad(xmc4,r) 0]
+via2  $x_c2 $t_c2
+track $t_c2 $x_c2 [lindex $pad(xmin,c) 0]
+stack [lindex $pad(xmin,c) 0] $t_c2
 
 # ------------------------------------------------------------------
 # Tails and bias diode
@@ -256,9 +390,9 @@ set gb [lindex $pad(xmnb,b) 1]
 # NBIAS: bottom gate strap, xmnb as the diode
 rect  m1  -23.30  [expr {$gb-0.115}]  -10.77  [expr {$gb+0.115}]
 diode xmnb l b
-via1  -10.90  $gb
-lane  -10.90  $gb  $t_nb
-via2  -10.90  $t_nb
+via1  -23.00  $gb
+lane  -23.00  $gb  $t_nb
+via2  -23.00  $t_nb
 
 # VSSA
 foreach {left right} {xmnb xmnt0  xmnt1 xmnt2} {
@@ -268,13 +402,10 @@ foreach {left right} {xmnb xmnt0  xmnt1 xmnt2} {
     via1 $x $vssa_y
 }
 
-# sn
-set x [bridge xmnt0 xmnt1 $yb]
-via1  $x $yb
-lane  $x $yb $t_sn
-via2  $x $t_sn
-riser xmnt2 r $t_sn via2
-track $t_sn $x 6.40
+# sn runs on metal2 along the row to the pair
+via1  [bridge xmnt0 xmnt1 $sn_y] $sn_y
+via1  [lindex $pad(xmnt2,r) 0] $sn_y
+hline $sn_y [lindex $pad(xmnt0,r) 0] 3.18
 
 # ------------------------------------------------------------------
 # Cascode and fold references
@@ -290,6 +421,7 @@ lassign   $pad(xmcr0,t) x y
 via1      -14.00 $y
 lane      -14.00 $y $t_vcn
 via2      -14.00 $t_vcn
+track     $t_vcn [lindex $pad(xmcs,l) 0] $x_vcn
 
 # VSSA to the left edge
 foreach dev {xmcr1 xmas} {
@@ -305,72 +437,85 @@ via2  $x $t_nb
 riser xmas r $t_vpa via2
 
 # ------------------------------------------------------------------
-# Sink mirror and nmos cascodes
-# ------------------------------------------------------------------
-
-set y2 [lindex $pad(xmb1,c) 1]
-bridge xmb1 xmc3 $y2
-bridge xmc4 xmb2 $y2
-riser xmb1 l $vssa2_y via1
-riser xmb2 r $vssa2_y via1
-
-# c1 on the mirror gates, vcn on the cascode gates
-gate  xmb1 t $t_c1
-gate  xmb2 t $t_c1
-gate  xmc3 t $t_vcn
-gate  xmc4 t $t_vcn
-riser xmc3 r $t_c1 via2
-riser xmc4 l $t_c2 via2
-track $t_vcn [lindex $pad(xmcs,l) 0] [lindex $pad(xmc4,c) 0]
-track $t_c1  -8.29   8.29
-
-# ------------------------------------------------------------------
-# Fold sources, pmos cascodes and pmos tails
+# PMOS tails and cascodes
 # ------------------------------------------------------------------
 
 set yp [expr {$fold_y - 0.50}]
 
-# a1 and a2 land on the source and cascode bridges
-foreach {left right side} {xma1 xmc1 -1  xmc2 xma2 1} {
+# sp: the tails' shared drains drop to the strap over the pair
+foreach {left right} {xmpt0 xmpt1  xmpt2 xmpt3} {
     set x [bridge $left $right $yp]
-    set xj [expr {$side * 4.60}]
-    track $t_a [expr {min($x,$xj)}] [expr {max($x,$xj)}]
-    via2  $x $t_a
-    lane  $x $t_a $yp
-    via1  $x $yp
+    via1 $x $yp
+    lane $x $sp_y $yp
+    via1 $x $sp_y
 }
 
-# c1 and c2 down to their tracks
-riser xmc1 r $t_c1 via2
-riser xmc2 l $t_c2 via2
+# VDDA: the middle bridge straight up, the outer pads stepped out
+set x [bridge xmpt1 xmpt2 $yp]
+rect  m1 -0.13 $yp 0.13 $vdda_y
+foreach {dev end x} {xmpt0 l -6.37  xmpt3 r 6.37} {
+    lassign $pad($dev,$end) xp
+    rect m1 [expr {min($xp,$x)-0.115}] [expr {$yp-0.13}] [expr {max($xp,$x)+0.13}] [expr {$yp+0.13}]
+    rect m1 [expr {$x-0.13}] $yp [expr {$x+0.13}] $vdda_y
+}
 
-# vpa on the source and cascode gates
-foreach dev {xma1 xmc1 xmc2 xma2} {
+# vpa on the cascode gates
+foreach dev {xmc1 xmc2} {
     gate $dev b $t_vpa
 }
-track $t_vpa [lindex $pad(xmas,r) 0] [lindex $pad(xma2,c) 0]
+track $t_vpa [lindex $pad(xmas,r) 0] [lindex $pad(xmc2,c) 0]
 
-# sp: the middle tail drains meet the pair's riser, the outer ones drop
-# to a track that it crosses
-bridge xmpt1 xmpt2 $yt
-via1  0 $yt
-foreach dev {xmpt0 xmpt3} end {l r} {
-    lassign $pad($dev,$end) x
-    via1  $x $yt
-    lane  $x $t_sp2 $yt
-    via2  $x $t_sp2
-}
-track $t_sp2 [lindex $pad(xmpt0,l) 0] [lindex $pad(xmpt3,r) 0]
+# ------------------------------------------------------------------
+# a1 and a2
+# ------------------------------------------------------------------
+# Both rise on metal2 from the nmos pair, a1 beside the pmos quad and
+# a2 on its axis, past the tails and the VDDA rail to the fold source
+# quad, and reach the pmos cascodes on metal3 on the way.
 
-# VDDA
-foreach {left right} {xmpt0 xmpt1  xmpt2 xmpt3} {
-    set x [bridge $left $right $yt]
-    via1 $x $yt
-    lane $x $yt $vdda_y
-    via1 $x $vdda_y
+set x_a1 [lindex $pad(xmn1b,r) 0]
+lane  $x_a1 $a1_y $t_a1_fold
+lane  0 $a2_y [expr {$source_low - 0.65}]
+
+lassign $pad(xmc1,l) x y
+via2  $x_a1 $t_a1
+track $t_a1 $x_a1 $x
+stack $x $y
+
+lassign $pad(xmc2,l) x y
+via2  0 $t_a2
+track $t_a2 0 $x
+via2  $x $t_a2
+lane  $x $y $t_a2
+via1  $x $y
+
+# ------------------------------------------------------------------
+# Fold source quad
+# ------------------------------------------------------------------
+# The dummies take VDDA from the rail below and pass it to the outer
+# pads. The gates join the fold reference stack's lower gate pads, and
+# the drains cross in the middle, a2 on metal2 and a1 on metal3.
+
+foreach {dummy_low dummy_high} {xdf0 xdf2  xdf1 xdf3} {
+    dummy $dummy_low  $vdda_y
+    dummy $dummy_high $source_low
 }
-riser xma1 l $vdda_y via1
-riser xma2 r $vdda_y via1
+foreach {left right y} [list xdf0 xma2a $source_low  xma1a xdf1 $source_low \
+                             xdf2 xma1b $source_high xma2b xdf3 $source_high] {
+    bridge $left $right $y
+}
+foreach {low high top} {xma2a xma1b xmar1  xma1a xma2b xmar2} {
+    gate_pair $low $high
+    gate_pair $high $top
+}
+
+set xl [lindex $pad(xma2a,r) 0]
+set xr [lindex $pad(xma1a,l) 0]
+cross   $xl $xr $source_low $source_high
+hline   [expr {$source_low - 0.65}] 0 $xl
+lane    $xl [expr {$source_low - 0.65}] $source_low
+via2    $x_a1 $t_a1_fold
+track   $t_a1_fold $xr $x_a1
+track_y $xr $t_a1_fold $source_low
 
 # ------------------------------------------------------------------
 # Output block
@@ -417,10 +562,6 @@ foreach {n p x} {xmwn xmwp 17.90  xmon xmop 19.30} {
 hline $level_low 17.90 [lindex $pad(xmon,c) 0]
 via1  [lindex $pad(xmon,c) 0] $level_low
 
-# c2 runs alone on its track, which passes the channel
-track $t_c2 [lindex $pad(xmc4,l) 0] [lindex $pad(xmin,c) 0]
-stack [lindex $pad(xmin,c) 0] $t_c2
-
 # supplies of the switches
 riser xmwp l $vdda_y via1
 riser xmop l $vdda_y via1
@@ -455,7 +596,7 @@ lassign $pad(xmtn,b) x y
 via1  $x $y
 lane  $x $y $t_nb
 via2  $x $t_nb
-track $t_nb -21.50 $x
+track $t_nb -23.00 $x
 riser xmtn l $vssa_y via1 -3.8
 
 # u1, k1 and u2 up to their sources
@@ -484,27 +625,29 @@ track $t_pb $x_pb [lindex $pad(xmtp,c) 0]
 # Cascode gate source, pbias diode and fold reference stack
 # ------------------------------------------------------------------
 
-set y3 [expr {$reference_y + 0.50}]
+set y3 [expr {$stack_y + 0.50}]
 foreach {left right} {xmar0 xmar1  xmar1 xmar2  xmar2 xmar3} {
     bridge $left $right $y3
 }
 riser xmar0 l $vdda_y via1
 
-# vpa: gate strap over the top pads, xmar3 as the diode
+# vpa: gate strap over the top pads, xmar3 as the diode, down to the
+# track past the fold source quad's left dummy
 set yg [lindex $pad(xmar0,t) 1]
 rect  m1 [expr {[lindex $pad(xmar0,l) 0]+0.06}] [expr {$yg-0.115}] [lindex $pad(xmar3,c) 0] [expr {$yg+0.115}]
 diode xmar3 r t
-via1  10.00 $yg
-lane  10.00 $t_vpa $yg
-via2  10.00 $t_vpa
+via1  -10.00 $yg
+lane  -10.00 $t_vpa $yg
+via2  -10.00 $t_vpa
 
 # vcn from xmcs down to its track
 riser xmcs l $t_vcn via2 -0.5
 
 # VDDA shared by xmcs and xmpb
-set x [bridge xmcs xmpb $y3]
-via1  $x $y3
-lane  $x $vdda_y $y3
+set y4 [expr {$reference_y + 0.50}]
+set x [bridge xmcs xmpb $y4]
+via1  $x $y4
+lane  $x $vdda_y $y4
 via1  $x $vdda_y
 
 # PBIAS: xmpb diode, xmcs gate over the top, drop to the track
@@ -513,18 +656,18 @@ lassign $pad(xmcs,t) x y
 lassign $pad(xmpb,t) xp yp2
 rect  m1 [expr {$x-0.13}] [expr {$y-0.115}] [expr {$x+0.13}] [expr {$yp2+0.115}]
 rect  m1 [expr {$x-0.13}] [expr {$yp2-0.115}] $xp [expr {$yp2+0.115}]
-via1  $x_pb $y3
-lane  $x_pb $t_pb $y3
+via1  $x_pb $y4
+lane  $x_pb $t_pb $y4
 
 # ------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------
 
-set y_in [expr {($t_sn + $t_nb) / 2.0}]
+set y_in [expr {[lindex $pad(xmn1a,t) 1] + 0.40}]
 label_port VDDA   m1  [expr {$xmin+1.00}]  $vdda_y
 label_port VSSA   m1  [expr {$xmin+1.00}]  $vssa_y
-label_port INS    m1  -3.00                $y_in
-label_port INR    m1   3.00                $y_in
+label_port INS    m1  -4.77                $y_in
+label_port INR    m1  -1.59                $y_in
 label_port NBIAS  m3   0.00                $t_nb
 label_port PBIAS  m3   10.00               $t_pb
 label_port CMP    m2   19.30               [expr {($yns + $ypw) / 2.0}]
