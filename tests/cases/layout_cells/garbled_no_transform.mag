@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+use sky130_fd_pr__nfet_01v8_AAAAAA  xa
+timestamp 0
+box -258 -488 258 488
+<< end >>
