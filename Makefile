@@ -6,8 +6,9 @@ CORNER  := tt_027C_1v80
 PYTHON  := python3
 RUNLOG  := build/signoff/nowsem.sim.function/spec/function/$(CORNER)/run.log
 
-DRAWN     := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_ground nowsem_head_bias \
+LEAVES    := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_ground nowsem_head_bias \
              nowsem_comparator
+DRAWN     := $(LEAVES) nowsem_head
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
 
@@ -34,7 +35,8 @@ signoff: layout
 deps:
 	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest numpy
 
-# drawn leaf blocks, written into build/layout by their Magic scripts
+# drawn blocks, written into build/layout by their Magic scripts; the
+# head places the drawn leaves, so it is drawn after them
 layout: $(DRAWN:%=build/layout/%.mag)
 
 build/layout/%.mag: layout/%.tcl layout/draw.tcl
@@ -42,10 +44,12 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -f $@ || { echo "layout: $< did not write $@"; exit 1; }
 
+build/layout/nowsem_head.mag: $(LEAVES:%=build/layout/%.mag)
+
 # picture of the drawn leaves, from the GDS that signoff extract writes
 layout-png: layout
-	signoff extract signoff/head.toml $(DRAWN)
-	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(DRAWN:%=build/extracted/%.gds)
+	signoff extract signoff/head.toml $(LEAVES)
+	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(LEAVES:%=build/extracted/%.gds)
 
 # controller bench and reset test in Icarus, and its stock sky130hd flow
 capture: layout

@@ -6,7 +6,6 @@ Nowsem cosim bench: event-capture controller against the transistor top
 * and netlist after the title and writes sequence.spice, vectors.txt
 * and capture.vvp into the run folder.
 
-.include circuits/nowsem_head.spice
 .include circuits/nowsem_top.spice
 .include benches/common/stdload.spice
 .include sequence.spice

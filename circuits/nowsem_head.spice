@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* nowsem_head.spice  --  one probe head with wire estimates
+* nowsem_head.spice  --  one probe head from its six leaves
 * ------------------------------------------------------------------
 
 .subckt nowsem_head VDDA VSSA RAIL LGND VREFH VREFL IBIAS EN SEL POL CLR LOCKN FLAG
@@ -14,22 +14,4 @@ xselect VDDA VSSA SEL RS RR GS GR INS INR                  nowsem_select
 xcmp    VDDA VSSA INS INR NBIAS PBIAS CMP                  nowsem_comparator
 xlogic  VDDA VSSA CMP POL EN CLR LOCKN FLAG                nowsem_head_logic
 
-* ------------------------------------------------------------------
-* estimated wire loads
-* ------------------------------------------------------------------
-* Signal and replica wires run the same length to the selector.
-cws_rs   RS      VSSA 8f
-cws_rr   RR      VSSA 8f
-cws_gs   GS      VSSA 8f
-cws_gr   GR      VSSA 8f
-cws_ins  INS     VSSA 6f
-cws_inr  INR     VSSA 6f
-cws_nf   NFOLLOW VSSA 10f
-cws_pf   IBIAS   VSSA 10f
-cws_ns   NSINK   VSSA 5f
-cws_ps   PSOURCE VSSA 5f
-cws_nb   NBIAS   VSSA 5f
-cws_pb   PBIAS   VSSA 5f
-cws_cmp  CMP     VSSA 2f
-cws_flag FLAG    VSSA 3f
 .ends nowsem_head

@@ -188,6 +188,462 @@ proc diode {name side gate} {
 }
 
 # ------------------------------------------------------------------
+# Drawn cells as instances
+# ------------------------------------------------------------------
+# A parent reads each child's .mag file, and the cells that it uses,
+# for the child's size, ports and metal, so that placement and wiring
+# follow the child as it is drawn now. A via counts as metal on both of
+# its levels. Every shape that the parent draws with these procedures
+# is kept with its net, and clash_check refuses two of those nets that
+# touch or come closer than their layer's spacing; the children's own
+# metal is left to Magic's DRC and to LVS.
+
+set mag_folders {build/layout}
+array set mag_level {metal1 1 viali 1 via1 {1 2} metal2 2 via2 {2 3}
+                     metal3 3 via3 {3 4} metal4 4 via4 4}
+array set mag_space {1 0.14 2 0.14 3 0.30 4 0.30}
+array set mag_layer {1 m1 2 m2 3 m3 4 m4}
+set draw_shapes {}
+
+proc mag_read {cell} {
+    global mag_folders mag_level mag_rects mag_labels mag_box
+    if {[info exists mag_box($cell)]} return
+    set file ""
+    foreach folder $mag_folders {
+        if {[file exists $folder/$cell.mag]} {set file $folder/$cell.mag; break}
+    }
+    if {$file eq ""} {error "mag_read: no $cell.mag in $mag_folders"}
+    set ::mag_read_from($cell) $file
+    foreach level {1 2 3 4} {set mag_rects($cell,$level) {}}
+    set mag_labels($cell) {}
+    set scale 0.01
+    set layer ""
+    set edges {}
+    set uses {}
+    set channel [open $file]
+    foreach line [split [read $channel] \n] {
+        set f [regexp -all -inline {\S+} $line]
+        switch -- [lindex $f 0] {
+            magscale  {set scale [expr {0.01 * [lindex $f 1] / double([lindex $f 2])}]}
+            <<        {set layer [lindex $f 1]}
+            rect {
+                set r [lmap v [lrange $f 1 4] {expr {$v * $scale}}]
+                if {$layer ne "checkpaint" && ![string match error* $layer]} {lappend edges $r}
+                if {[info exists mag_level($layer)]} {
+                    foreach level $mag_level($layer) {lappend mag_rects($cell,$level) $r}
+                }
+            }
+            use       {lappend uses [lindex $f 1]}
+            transform {lappend uses [lmap v [lrange $f 1 6] {expr {$v}}]}
+            array     {error "mag_read: $file holds an arrayed cell, which it cannot read"}
+            rlabel - flabel {
+                set at [expr {[string is double [lindex $f 2]] ? 2 : 3}]
+                set r [lmap v [lrange $f $at [expr {$at+3}]] {expr {$v * $scale}}]
+                lappend mag_labels($cell) [lindex $f end] [list [lindex $f 1] {*}$r]
+            }
+        }
+    }
+    close $channel
+
+    # subcells, flattened
+    foreach {child t} $uses {
+        mag_read $child
+        lassign $t a b c d e g
+        set c [expr {$c * $scale}]
+        set g [expr {$g * $scale}]
+        foreach level {1 2 3 4} {
+            foreach r $mag_rects($child,$level) {
+                lappend mag_rects($cell,$level) [mag_move $r $a $b $c $d $e $g]
+            }
+        }
+        lappend edges [mag_move $mag_box($child) $a $b $c $d $e $g]
+    }
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $edges {
+        set x1 [expr {min($x1, [lindex $r 0])}]
+        set y1 [expr {min($y1, [lindex $r 1])}]
+        set x2 [expr {max($x2, [lindex $r 2])}]
+        set y2 [expr {max($y2, [lindex $r 3])}]
+    }
+    set mag_box($cell) [list $x1 $y1 $x2 $y2]
+}
+
+# rectangle through the transform x' = a x + b y + c, y' = d x + e y + g
+proc mag_move {r a b c d e g} {
+    lassign $r x1 y1 x2 y2
+    set u1 [expr {$a*$x1 + $b*$y1 + $c}]
+    set v1 [expr {$d*$x1 + $e*$y1 + $g}]
+    set u2 [expr {$a*$x2 + $b*$y2 + $c}]
+    set v2 [expr {$d*$x2 + $e*$y2 + $g}]
+    return [list [expr {min($u1,$u2)}] [expr {min($v1,$v2)}] [expr {max($u1,$u2)}] [expr {max($v1,$v2)}]]
+}
+
+proc snap5 {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+# orientations: Magic's getcell argument and the matrix (a b d e) of
+# x' = a x + b y, y' = d x + e y
+array set draw_orient {
+    N    {{}  {1 0 0 1}}
+    FS   {v   {1 0 0 -1}}
+    FN   {h   {-1 0 0 1}}
+    R180 {180 {-1 0 0 -1}}
+    R90  {90  {0 1 -1 0}}
+    R270 {270 {0 -1 1 0}}
+}
+
+# transform of a child turned by orient with its lower left at (x, y)
+proc frame {name cell x y {orient N}} {
+    global inst mag_box draw_orient
+    mag_read $cell
+    lassign [lindex $draw_orient($orient) 1] a b d e
+    lassign [mag_move $mag_box($cell) $a $b 0 $d $e 0] u1 v1 u2 v2
+    set inst($name) [list $cell $a $b [snap5 [expr {$x - $u1}]] $d $e [snap5 [expr {$y - $v1}]]]
+}
+
+# instance of a drawn child with its lower left at (x, y); orient is N,
+# FS (upside down), FN (mirrored in x), R180, R90 or R270 (clockwise)
+proc place {name cell x y {orient N}} {
+    global inst mag_box draw_orient
+    frame $name $cell $x $y $orient
+    box values $x $y $x $y
+    getcell $cell {*}[lindex $draw_orient($orient) 0]
+    identify $name
+    set want [inst_box $name]
+    foreach got [box values] w $want {
+        if {abs($got - $w) > 0.003} {error "place: $name is at [box values], expected $want"}
+    }
+    select clear
+}
+
+# child point in the parent, and back
+proc to_parent {name x y} {
+    global inst
+    lassign $inst($name) cell a b c d e g
+    return [list [snap5 [expr {$a*$x + $b*$y + $c}]] [snap5 [expr {$d*$x + $e*$y + $g}]]]
+}
+
+proc to_child {name x y} {
+    global inst
+    lassign $inst($name) cell a b c d e g
+    set x [expr {$x - $c}]
+    set y [expr {$y - $g}]
+    return [list [expr {$a*$x + $d*$y}] [expr {$b*$x + $e*$y}]]
+}
+
+proc inst_box {name} {
+    global inst mag_box
+    lassign $inst($name) cell a b c d e g
+    return [mag_move $mag_box($cell) $a $b $c $d $e $g]
+}
+
+# port label of a child: layer and centre in the parent
+proc port_at {name port} {
+    global inst mag_labels
+    set cell [lindex $inst($name) 0]
+    set labels $mag_labels($cell)
+    if {![dict exists $labels $port]} {error "port_at: $cell has no label $port"}
+    lassign [dict get $labels $port] layer x1 y1 x2 y2
+    return [list $layer {*}[to_parent $name [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]]
+}
+
+proc port_xy {name port} {
+    return [lrange [port_at $name $port] 1 2]
+}
+
+# ------------------------------------------------------------------
+# Net shapes, clash check and port access
+# ------------------------------------------------------------------
+
+proc shape {net level x1 y1 x2 y2} {
+    global draw_shapes mag_layer
+    rect $mag_layer($level) $x1 $y1 $x2 $y2
+    lappend draw_shapes [list $net $level $x1 $y1 $x2 $y2]
+}
+
+# distance between rectangles along the worse axis, negative when they
+# overlap
+proc gap {r s} {
+    lassign $r a1 b1 a2 b2
+    lassign $s c1 d1 c2 d2
+    return [expr {max($c1-$a2, $a1-$c2, $d1-$b2, $b1-$d2)}]
+}
+
+proc clash_check {} {
+    global draw_shapes mag_space
+    set count 0
+    set n [llength $draw_shapes]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $draw_shapes $i] net level x1 y1 x2 y2
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            lassign [lindex $draw_shapes $j] other level2 u1 v1 u2 v2
+            if {$other eq $net || $level2 != $level} continue
+            if {[gap [list $x1 $y1 $x2 $y2] [list $u1 $v1 $u2 $v2]] < $mag_space($level) - 0.001} {
+                puts "clash: $net and $other on m$level at ($x1 $y1 $x2 $y2) and ($u1 $v1 $u2 $v2)"
+                incr count
+            }
+        }
+    }
+    if {$count} {error "clash_check: $count clashes"}
+}
+
+# m4 path of one net through the points (x y x y ...), as wide as a
+# via3 pad so that stacks leave no notch, with square corners and flat
+# ends
+proc path {net points {half 0.165}} {
+    set kept [lrange $points 0 1]
+    foreach {x y} [lrange $points 2 end] {
+        if {$x != [lindex $kept end-1] || $y != [lindex $kept end]} {lappend kept $x $y}
+    }
+    set points $kept
+    set n [expr {[llength $points] / 2}]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [lrange $points [expr {2*$i}] [expr {2*$i+3}]] x1 y1 x2 y2
+        if {$x1 != $x2 && $y1 != $y2} {error "path: $net bends between ($x1 $y1) and ($x2 $y2)"}
+        set start [expr {$i > 0 ? $half : 0}]
+        set end   [expr {$i < $n - 2 ? $half : 0}]
+        if {$x1 == $x2} {
+            set lo [expr {min($y1,$y2) - ($y1 < $y2 ? $start : $end)}]
+            set hi [expr {max($y1,$y2) + ($y1 < $y2 ? $end : $start)}]
+            shape $net 4 [expr {$x1-$half}] $lo [expr {$x1+$half}] $hi
+        } else {
+            set lo [expr {min($x1,$x2) - ($x1 < $x2 ? $start : $end)}]
+            set hi [expr {max($x1,$x2) + ($x1 < $x2 ? $end : $start)}]
+            shape $net 4 $lo [expr {$y1-$half}] $hi [expr {$y1+$half}]
+        }
+    }
+}
+
+proc path_length {points} {
+    set length 0
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i+3}]] x1 y1 x2 y2
+        set length [expr {$length + abs($x2-$x1) + abs($y2-$y1)}]
+    }
+    return $length
+}
+
+# the same path moved sideways by d, to its left when d is positive
+proc offset {points d} {
+    set n [expr {[llength $points] / 2}]
+    set normals {}
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [lrange $points [expr {2*$i}] [expr {2*$i+3}]] x1 y1 x2 y2
+        set dx [expr {$x2 > $x1 ? 1 : ($x2 < $x1 ? -1 : 0)}]
+        set dy [expr {$y2 > $y1 ? 1 : ($y2 < $y1 ? -1 : 0)}]
+        lappend normals [list [expr {-$dy}] $dx]
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lrange $points [expr {2*$i}] [expr {2*$i+1}]] x y
+        set first [lindex $normals [expr {max($i-1, 0)}]]
+        set second [lindex $normals [expr {min($i, $n-2)}]]
+        if {$first eq $second} {
+            lassign $first nx ny
+        } else {
+            lassign $first ax ay
+            lassign $second bx by
+            set nx [expr {$ax + $bx}]
+            set ny [expr {$ay + $by}]
+        }
+        lappend out [snap5 [expr {$x + $d*$nx}]] [snap5 [expr {$y + $d*$ny}]]
+    }
+    return $out
+}
+
+# stack pads, half sizes along x and y for each level above a port's;
+# the m3 pad of a stack from m1 or m2 is grown to the minimum area
+proc stack_pads {from} {
+    set v3  {{0.16 0.19} {0.19 0.16}}
+    set m3  {{0.245 0.245} {0.165 0.365} {0.365 0.165}}
+    set m2  {{0.14 0.185} {0.185 0.14}}
+    set m4  {{0.165 0.165}}
+    switch $from {
+        1 {return [list 1 {{0.13 0.16} {0.16 0.13}} 2 $m2 3 $m3 4 $m4]}
+        2 {return [list 2 $m2 3 $m3 4 $m4]}
+        3 {return [list 3 $v3 4 $m4]}
+        4 {return [list 4 $m4]}
+    }
+}
+
+# A port's own metal: the rectangles on the label's level joined to
+# the label's centre, in the child. Returns the level, that metal and
+# the level's other rectangles.
+proc port_metal {cell port} {
+    global mag_rects mag_labels port_cache
+    if {[info exists port_cache($cell,$port)]} {return $port_cache($cell,$port)}
+    if {![dict exists $mag_labels($cell) $port]} {error "port_metal: $cell has no label $port"}
+    lassign [dict get $mag_labels($cell) $port] layer lx1 ly1 lx2 ly2
+    if {![string match metal? $layer]} {error "port_metal: $cell $port is labelled on $layer"}
+    set level [string index $layer end]
+    set lx [expr {($lx1+$lx2)/2.0}]
+    set ly [expr {($ly1+$ly2)/2.0}]
+    set seed [list $lx $ly $lx $ly]
+    set front {}
+    set rest {}
+    foreach r $mag_rects($cell,$level) {
+        if {[gap $r $seed] <= 0} {lappend front $r} else {lappend rest $r}
+    }
+    set metal {}
+    while {[llength $front]} {
+        set next {}
+        foreach r $front {
+            lappend metal $r
+            set keep {}
+            foreach s $rest {
+                if {[gap $r $s] <= 0} {lappend next $s} else {lappend keep $s}
+            }
+            set rest $keep
+        }
+        set front $next
+    }
+    if {![llength $metal]} {error "port_metal: no metal under $cell $port"}
+    set port_cache($cell,$port) [list $level $metal $rest]
+    return $port_cache($cell,$port)
+}
+
+# whether a parent point lies on a child's port metal
+proc on_port {name port x y} {
+    global inst
+    lassign [port_metal [lindex $inst($name) 0] $port] level metal
+    lassign [to_child $name $x $y] u v
+    foreach r $metal {
+        if {[gap $r [list $u $v $u $v]] <= 0.0001} {return 1}
+    }
+    return 0
+}
+
+# metal1 strap of one net, w wide, along a straight line between two
+# points that must lie on the given children's port metal
+proc strap {net w name1 port1 x1 y1 name2 port2 x2 y2} {
+    foreach {name port x y} [list $name1 $port1 $x1 $y1 $name2 $port2 $x2 $y2] {
+        if {![on_port $name $port $x $y]} {error "strap: ($x $y) is not on $name $port"}
+    }
+    if {$x1 != $x2 && $y1 != $y2} {error "strap: $net bends between ($x1 $y1) and ($x2 $y2)"}
+    set h [expr {$w / 2.0}]
+    shape $net 1 [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
+}
+
+# Via stack from a child's port up to m4, at the clear point of the
+# port's own metal nearest to prefer (a parent point; the label when
+# empty). Returns the point in the parent.
+proc access {net name port {prefer {}}} {
+    lassign [access_find $net $name $port $prefer] x y choice
+    return [stack_draw $net $name $x $y $choice]
+}
+
+# the point that access would take, drawing nothing
+proc access_point {name port {prefer {}}} {
+    lassign [access_find "" $name $port $prefer] x y
+    return [to_parent $name $x $y]
+}
+
+proc access_find {net name port prefer} {
+    global inst mag_rects mag_labels mag_space draw_shapes
+    set cell [lindex $inst($name) 0]
+    lassign [port_metal $cell $port] from metal rest
+    lassign [dict get $mag_labels($cell) $port] layer lx1 ly1 lx2 ly2
+    set lx [expr {($lx1+$lx2)/2.0}]
+    set ly [expr {($ly1+$ly2)/2.0}]
+
+    # obstacles near the preferred point, in the child
+    if {$prefer eq ""} {
+        set px $lx; set py $ly
+    } else {
+        lassign [to_child $name {*}$prefer] px py
+    }
+    set pads [stack_pads $from]
+    foreach radius {2 6 20} {
+        set window [list [expr {$px-$radius-1}] [expr {$py-$radius-1}] [expr {$px+$radius+1}] [expr {$py+$radius+1}]]
+        foreach {level options} $pads {
+            set near($level) {}
+            set source [expr {$level == $from ? $rest : $mag_rects($cell,$level)}]
+            foreach r $source {
+                if {[gap $r $window] < 0} {lappend near($level) $r}
+            }
+            foreach s $draw_shapes {
+                lassign $s other level2 x1 y1 x2 y2
+                if {$level2 != $level || $other eq $net} continue
+                set r [list {*}[to_child $name $x1 $y1] {*}[to_child $name $x2 $y2]]
+                set r [list [expr {min([lindex $r 0],[lindex $r 2])}] [expr {min([lindex $r 1],[lindex $r 3])}] \
+                            [expr {max([lindex $r 0],[lindex $r 2])}] [expr {max([lindex $r 1],[lindex $r 3])}]]
+                if {[gap $r $window] < 0} {lappend near($level) $r}
+            }
+        }
+
+        # candidates on the port metal, nearest first
+        set points [list [list 0 [snap5 $px] [snap5 $py]]]
+        set step 0.05
+        foreach r $metal {
+            lassign $r x1 y1 x2 y2
+            set x1 [expr {max($x1, [lindex $window 0])}]
+            set y1 [expr {max($y1, [lindex $window 1])}]
+            set x2 [expr {min($x2, [lindex $window 2])}]
+            set y2 [expr {min($y2, [lindex $window 3])}]
+            for {set i [expr {int(ceil($x1/$step))}]} {$i * $step <= $x2} {incr i} {
+                for {set j [expr {int(ceil($y1/$step))}]} {$j * $step <= $y2} {incr j} {
+                    set x [snap5 [expr {$i * $step}]]
+                    set y [snap5 [expr {$j * $step}]]
+                    lappend points [list [expr {hypot($x-$px, $y-$py)}] $x $y]
+                }
+            }
+        }
+        foreach candidate [lsort -real -index 0 $points] {
+            lassign $candidate distance x y
+            set on 0
+            foreach r $metal {
+                if {[gap $r [list $x $y $x $y]] <= 0} {set on 1; break}
+            }
+            if {!$on} continue
+            set choice {}
+            foreach {level options} $pads {
+                set found ""
+                foreach option $options {
+                    lassign $option hx hy
+                    set pad [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
+                    set clear 1
+                    foreach r $near($level) {
+                        if {[gap $r $pad] < $mag_space($level)} {set clear 0; break}
+                    }
+                    if {$clear} {set found $option; break}
+                }
+                if {$found eq ""} break
+                lappend choice $level $found
+            }
+            if {[llength $choice] == [llength $pads]} {
+                return [list $x $y $choice]
+            }
+        }
+    }
+    error "access: no clear stack on $cell $port near ($px $py)"
+}
+
+# stack on a child's port under a parent line along y at x, with a
+# metal4 jog along x when the clear point lies beside the line
+proc tie {net name port x y} {
+    lassign [access $net $name $port [list $x $y]] u v
+    if {$u != $x || $v != $y} {path $net [list $u $v $x $v]}
+}
+
+proc stack_draw {net name x y choice} {
+    global inst
+    set turned [expr {[lindex $inst($name) 1] == 0}]
+    lassign [to_parent $name $x $y] u v
+    array set cut {1 {via1 0.13} 2 {via2 0.14} 3 {via3 0.16}}
+    foreach {level option} $choice {
+        lassign $option hx hy
+        if {$turned} {lassign [list $hy $hx] hx hy}
+        shape $net $level [expr {$u-$hx}] [expr {$v-$hy}] [expr {$u+$hx}] [expr {$v+$hy}]
+        if {[info exists cut($level)]} {
+            lassign $cut($level) type h
+            rect $type [expr {$u-$h}] [expr {$v-$h}] [expr {$u+$h}] [expr {$v+$h}]
+        }
+    }
+    return [list $u $v]
+}
+
+# ------------------------------------------------------------------
 # Ports and saving
 # ------------------------------------------------------------------
 
@@ -198,7 +654,14 @@ proc label_port {name layer x y} {
     port make
 }
 
-# Magic's DRC count, then the cell and its generated subcells saved
+proc label_net {name layer x y} {
+    global draw_dx
+    box values [expr {$draw_dx+$x-0.13}] [expr {$y-0.13}] [expr {$draw_dx+$x+0.13}] [expr {$y+0.13}]
+    label $name c $layer
+}
+
+# Magic's DRC count, then the cell and the subcells that this run made
+# or changed; drawn children placed from their own files stay as they are
 proc finish {cell outdir} {
     select top cell
     drc on
@@ -206,8 +669,8 @@ proc finish {cell outdir} {
     drc catchup
     puts "$cell: [drc list count total] Magic DRC errors"
     file mkdir $outdir
-    foreach c [cellname list allcells] {
-        if {$c eq "(UNNAMED)"} continue
+    foreach c [cellname list modified] {
+        if {$c eq "(UNNAMED)" || [info exists ::mag_read_from($c)]} continue
         load $c
         save $outdir/$c
     }

@@ -55,11 +55,11 @@ def figure(name, value):
 WINDOWS = (("300ns", 1.45e-6, 2.5e-6), ("100ns", 3.95e-6, 4.9e-6))
 
 
-def pulse_case(data, trip, edge, half):
+def pulse_case(data, trip, edge, half, windows=WINDOWS):
     """Per window: (detected, delay_s or None, lag_s or None)."""
     t = data["time"]
     results = {}
-    for label, start, check in WINDOWS:
+    for label, start, check in windows:
         early = value_at(t, data["flag"], start) > half
         late = value_at(t, data["flag"], check) > half
         detected = late and not early
@@ -111,6 +111,27 @@ def post_pulse(folder):
         figure("delay_worst_ns", max(delays) * 1e9)
     if lags:
         figure("lag_worst_ns", max(lags) * 1e9)
+
+
+# ------------------------------------------------------------------
+# head_pulse: one head alone, the pulse bench's 300 ns window
+# ------------------------------------------------------------------
+def post_head_pulse(folder):
+    half = supply() / 2
+    cases = case_lines(folder, "head_pulse_case", 2)
+    if len(cases) != 1:
+        raise MeasureError(f"run.log: {len(cases)} head_pulse_case lines, expected one")
+    edge, threshold = cases[0]
+    data = read_wrdata(os.path.join(folder, "head_pulse.txt"), ["pin", "ins", "inr", "flag"])
+    trip = bracket_trip(os.path.join(folder, "head_pulse_trip.txt"), half)
+    figure("trip_mv", (trip - float(threshold)) * 1e3)
+    detected, latency, lag = pulse_case(data, trip, edge, half, WINDOWS[:1])["300ns"]
+    if not detected:
+        raise MeasureError("FLAG did not rise in the 300 ns window")
+    if lag is None:
+        raise MeasureError("INS never crossed INR after the input crossed the trip level")
+    figure("delay_ns", latency * 1e9)
+    figure("lag_ns", lag * 1e9)
 
 
 # ------------------------------------------------------------------
@@ -259,8 +280,8 @@ def parse_time(text):
 # ------------------------------------------------------------------
 # entry
 # ------------------------------------------------------------------
-BENCHES = {"pulse": post_pulse, "trip": post_trip, "tempco": post_tempco,
-           "startup": post_startup, "bias": post_bias}
+BENCHES = {"pulse": post_pulse, "head_pulse": post_head_pulse, "trip": post_trip,
+           "tempco": post_tempco, "startup": post_startup, "bias": post_bias}
 
 
 def main(argv):

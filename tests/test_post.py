@@ -105,6 +105,46 @@ def test_pulse_without_cases_fails(monkeypatch, capsys, tmp_path):
 
 
 # ------------------------------------------------------------------
+# head_pulse
+# ------------------------------------------------------------------
+def test_head_pulse_known_answers(monkeypatch, capsys, tmp_path):
+    code, values = run(monkeypatch, capsys, "head_pulse", str(case_folder(tmp_path, "head_pulse_run")))
+    assert code == 0
+    assert values["delay_ns"] == pytest.approx(49.98, abs=0.01)
+    assert values["lag_ns"] == pytest.approx(14.98, abs=0.01)
+    assert values["trip_mv"] == pytest.approx(1.0, abs=0.001)
+
+
+def test_head_pulse_flag_never_rising_fails(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "head_pulse_run")
+    path = folder / "head_pulse.txt"
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and not fields[0].startswith("#"):
+            fields[7] = "0.000000000e+00"
+        lines.append(" ".join(fields))
+    path.write_text("\n".join(lines) + "\n")
+    code, values = run(monkeypatch, capsys, "head_pulse", str(folder))
+    assert code == 1
+    assert "delay_ns" not in values
+
+
+def test_head_pulse_missing_bracket_fails(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "head_pulse_run")
+    os.remove(folder / "head_pulse_trip.txt")
+    code, _ = run(monkeypatch, capsys, "head_pulse", str(folder))
+    assert code == 1
+
+
+def test_head_pulse_without_case_line_fails(monkeypatch, capsys, tmp_path):
+    folder = case_folder(tmp_path, "head_pulse_run")
+    (folder / "run.log").write_text("head_pulse: not tripped 100 mV past the threshold\n")
+    code, _ = run(monkeypatch, capsys, "head_pulse", str(folder))
+    assert code == 1
+
+
+# ------------------------------------------------------------------
 # trip and tempco
 # ------------------------------------------------------------------
 def test_trip_known_answers_and_worst_in_both_orders(monkeypatch, capsys, tmp_path):

@@ -19,7 +19,6 @@ Nowsem model bench: static trip point and 300 ns excursion of one head
 .csparam mode_thr  = {cthr}
 .csparam mode_idle = {cidle}
 
-.include circuits/nowsem_head.spice
 .include benches/common/stdload.spice
 
 * ------------------------------------------------------------------

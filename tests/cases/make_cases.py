@@ -68,6 +68,20 @@ def pulse():
 
 
 # ------------------------------------------------------------------
+# head_pulse: the ground case above alone, one 300 ns excursion
+# ------------------------------------------------------------------
+def head_pulse():
+    folder = os.path.join(HERE, "head_pulse_run")
+    pin = [(0, 0.0), (1.5 * U, 0.0), (1.51 * U, 0.5), (1.80 * U, 0.5), (1.81 * U, 0.0), (2.6 * U, 0.0)]
+    ins = [(0, 0.40), (1.51 * U, 0.40), (1.53 * U, 0.60), (1.81 * U, 0.60), (1.83 * U, 0.40), (2.6 * U, 0.40)]
+    inr = [(0, 0.50), (2.6 * U, 0.50)]
+    flag = [(0, 0.0), (1.55 * U, 0.0), (1.56 * U, 1.8), (2.6 * U, 1.8)]
+    write(os.path.join(folder, "head_pulse.txt"), [pin, ins, inr, flag])
+    write_sweep(os.path.join(folder, "head_pulse_trip.txt"), bracket(0.251))
+    log(os.path.join(folder, "run_log.txt"), ["head_pulse_case rise 0.25"])
+
+
+# ------------------------------------------------------------------
 # trip: rail_1v55 trips at +5 mV and rail_1v95 at -10 mV (the later
 # case is the worse), gnd_0v25 at +12 mV and gnd_m0v15 at -9 mV (the
 # earlier case is the worse)
@@ -124,6 +138,7 @@ def bias():
 
 if __name__ == "__main__":
     pulse()
+    head_pulse()
     trip()
     tempco()
     bias()
