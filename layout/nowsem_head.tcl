@@ -144,6 +144,7 @@ foreach {outer inner name} {RS RR rail  GR GS gnd} {
     }
     set route($outer) $po
     set route($inner) $pi
+    puts [format "nowsem_head: %s and %s %.3f um each" $outer $inner [path_length $po]]
 }
 if {!($b(RS) < $b(RR) && $b(RR) < $a(RS) && $a(GR) < $b(GS) && $b(GS) < $b(GR))} {
     error "nowsem_head: follower ports out of order for the pair routes"
@@ -181,6 +182,7 @@ if {abs([path_length $route(INS)] - [path_length $route(INR)]) > 0.006} {
 if {abs(($xr - $xi) - 2*$pitch) > 0.001} {
     error "nowsem_head: selector outputs not two shield pitches apart"
 }
+puts [format "nowsem_head: INS %.3f um, INR %.3f um" [path_length $route(INS)] [path_length $route(INR)]]
 path INS $route(INS)
 path INR $route(INR)
 path VSSA [offset $route(INS) $pitch]
