@@ -8,7 +8,7 @@ RUNLOG  := build/signoff/nowsem.sim.function/spec/function/$(CORNER)/run.log
 
 HEAD      := nowsem_select nowsem_head_logic nowsem_shift_rail nowsem_shift_ground nowsem_head_bias \
              nowsem_comparator
-DRAWN     := $(HEAD) nowsem_lockout nowsem_bias
+DRAWN     := $(HEAD) nowsem_head nowsem_lockout nowsem_bias
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY = $(or $(PYTHON_EXE),python3)
 
@@ -35,13 +35,16 @@ signoff: layout
 deps:
 	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest numpy
 
-# drawn leaf blocks, written into build/layout by their Magic scripts
+# drawn blocks, written into build/layout by their Magic scripts; the
+# head places the drawn leaves, so it is drawn after them
 layout: $(DRAWN:%=build/layout/%.mag)
 
 build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -f $@ || { echo "layout: $< did not write $@"; exit 1; }
+
+build/layout/nowsem_head.mag: $(HEAD:%=build/layout/%.mag)
 
 # picture of the drawn head leaves, from the GDS that signoff extract writes
 layout-png: layout
