@@ -46,10 +46,13 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 
 build/layout/nowsem_head.mag: $(HEAD:%=build/layout/%.mag)
 
-# picture of the drawn head leaves, from the GDS that signoff extract writes
+# picture of the drawn head, bias core and lockout, from the GDS that
+# signoff extract writes
+SHOWN     := nowsem_head nowsem_bias nowsem_lockout
+
 layout-png: layout
-	signoff extract signoff/head.toml $(HEAD)
-	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(HEAD:%=build/extracted/%.gds)
+	signoff extract signoff/head.toml $(SHOWN)
+	$(KLAYOUT_PY) doc/plots/make_layout_png.py doc/plots/layout_head.png $(SHOWN:%=build/extracted/%.gds)
 
 # controller bench and reset test in Icarus, and its stock sky130hd flow
 capture: layout

@@ -8,14 +8,16 @@ Nowsem head pulse bench: one head alone, 300 ns ground excursion
 * side of the threshold, as in the pulse bench, and after a clear a
 * 300 ns excursion goes 40 mV past its untripped end.
 *
-* IBIAS is a current source at 0.148 uA, the bias core's smallest
-* output over the four corners (ss_n40C_1v62 in the head bias bench),
-* so that the head is not biased faster than the core can.
+* IBIAS takes the drawn bias core's output at the corner from a bench
+* current source: 0.1483 uA at -40 C (ss), 0.2015 uA at 27 C (tt) and
+* 0.2606 uA at 85 C (ff, the smaller of its two supplies), as the
+* bias_core and head_bias benches measure them. Each locked corner has
+* its own temperature, so the source keys on it, and the run prints the
+* current it used.
 
 .include circuits/nowsem_head.spice
 .include benches/common/stdload.spice
 
-.param ibias_ua = 0.148
 .param pa       = 0
 
 * ------------------------------------------------------------------
@@ -24,7 +26,8 @@ Nowsem head pulse bench: one head alone, 300 ns ground excursion
 vvdda  vdda_s  0      {vdd}
 rvdda  vdda_s  vdda   1
 cvdda  vdda    0      100p
-iibias ibias   0      {ibias_ua * 1e-6}
+vibias ibias   ibsrc  0
+bibias ibsrc   0      i = temper < 0 ? 0.1483u : (temper > 50 ? 0.2606u : 0.2015u)
 
 * ------------------------------------------------------------------
 * sense pins, 100 ohm; LGND idle level and excursion in series
@@ -65,7 +68,7 @@ rclr   clr_s   clr    1k
 xdut   vdda 0 rail lgnd vrefh vrefl ibias en sel pol clr lockn flag nowsem_head
 xload  flag vdda 0 stdload
 
-.save v(vdda) v(vrefl) v(lgnd) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.cmp)
+.save v(vdda) v(vrefl) v(lgnd) v(flag) v(xdut.ins) v(xdut.inr) v(xdut.cmp) i(vibias)
 
 .control
 set num_threads=1
@@ -73,6 +76,7 @@ set num_threads=1
 * vectors made before the first analysis live in the const plot and
 * so survive every later analysis
 let thr = 0
+let ibias_ua = 0
 let supply = 0
 let half = 0
 let idle_end = 0
@@ -90,6 +94,8 @@ let bracket_out = vector(2)
 * static trip point, bisected from 100 mV either side
 * ------------------------------------------------------------------
 op
+let ibias_ua = i(vibias) * 1e6
+echo "ibias_ua = $&ibias_ua"
 let thr = v(vrefl)
 let idle_end = thr - 0.1
 alter vgi dc = idle_end

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# make_layout_png.py  --  PNG view of the drawn head leaves
+# make_layout_png.py  --  PNG view of the drawn cells
 # ------------------------------------------------------------------
 # Usage: $PYTHON_EXE doc/plots/make_layout_png.py OUT.png CELL.gds [CELL.gds ...]
 # The cells are placed side by side in the order given, bottoms
@@ -31,7 +31,7 @@ def combine(gds_files, path):
     """One layout holding every cell side by side, written to path."""
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("nowsem_head_leaves")
+    top = layout.create_cell("nowsem_drawn")
     x = 0.0
     for gds in gds_files:
         if not os.path.isfile(gds):
@@ -50,7 +50,7 @@ def combine(gds_files, path):
 
 def write_png(png, gds_files):
     with tempfile.TemporaryDirectory() as folder:
-        combined = os.path.join(folder, "leaves.gds")
+        combined = os.path.join(folder, "drawn.gds")
         combine(gds_files, combined)
         view = pya.LayoutView()
         view.load_layout(combined, True)
