@@ -140,8 +140,9 @@ PMOS tail halved
 
 Model limits on long devices
   nfet_01v8 at W = 0.42 um and L = 20 um aborted at ss (negative Pclm),
-  and pfet_01v8_lvt has no model above L = 20 um. The mirrors use
-  0.5/8 um NMOS and 0.42/8 um LVT PMOS.
+  and pfet_01v8_lvt has no model above L = 20 um. The mirrors first
+  used 0.5/8 um NMOS and 0.42/8 um LVT PMOS, and now 0.88/16 um and
+  0.84/16 um (see section 1.5).
 
 Standard PMOS bias diode
   A pfet_01v8 diode needed 1.2 to 1.3 V of VSG and left the bias core's
@@ -373,6 +374,39 @@ Unknown concatenation in the d_cosim wrapper
   which set this off, and the stub had never driven an unknown output.
   The wrapper now tests the XOR reduction of the outputs against X.
 
+Probe substitution in a node name
+  The pulse deck's new check of each head's bias line read
+  v(xdut.ibias{$h}), which ngspice left as the name xdut.ibias{3}, and
+  every run stopped. The name is written xdut.ibias$h. The line must
+  also be saved with .save, because the deck's .save lines limit even
+  the operating points' vectors.
+
+Bias check on the top level
+  The top level has no ammeter on a head's bias line, so the pulse
+  deck checks the voltage across the head's bias diode at every
+  operating point of its search instead (at least 0.15 V). A scratch
+  run of the slowest case at ff 85 C 1.98 V read 0.78 V there (pulse
+  bench with only = 7, extracted leaves, not kept), so a dead core
+  stands far below the limit.
+
+Head bench biased below the core's output
+  The head's own bench first drove IBIAS at 0.148 uA at every corner,
+  the core's smallest output (ss). At ff 85 C 1.98 V the drawn head then
+  took 219.4 ns against its 210 ns row, and 143.4 ns at that corner's
+  own 0.265 uA (head_pulse bench, extracted head). No head at ff ever
+  sees 0.148 uA, so the bench now takes the drawn core's output at each
+  corner (0.2015, 0.1483 and 0.2606 uA at 27, -40 and 85 C).
+
+Model fault that stopped the bench
+  The replica follower drawn at L = 1 um moved the rail offset so far
+  that the model bench's follower runs, whose reference sits 40 mV
+  inside each step, never crossed zero, and the bench stopped before
+  its fit (model bench at tt, scratch copy with the patch). The fault
+  aimed at the model's offset row draws the replica 1.5 um wide
+  instead, which moves the fitted rail offset from 0.24 to 30.7 mV and
+  leaves the bench running (model bench at tt, schematic head with
+  extracted leaves).
+
 1.5 Layout
 ~~~~~~~~~~
 
@@ -395,6 +429,66 @@ Selector against the comparator's input
   pairs have less than a third of the first's gate area (32 against
   104 um2), and the pulse bench carries the selector's share in every
   delay. The input capacitance of the third cut was not measured apart.
+
+Toolkit conversion moved a port label
+  The head bias's script, moved onto the shared toolkit, placed its
+  NFOLLOW riser's end via at the riser's centre line, 0.06 um left of
+  the pad, and the port label that sat on the old via no longer lay
+  on metal. LVS found NFOLLOW split in two. The via is placed on the
+  pad again. Every other leaf script came out of the conversion with
+  its geometry unchanged (the .mag files compared line by line).
+
+Head bias mirrors at four times the area
+  The head bias's unit current spread by 9.5% (rail) and 8.4% (ground)
+  one sigma at ss -40 C 1.62 V, of which the bias core's own output
+  carried 7.2% (head_bias bench, 30 samples, extracted). The mirrors
+  are now 0.84/16 um LVT PMOS and 0.88/16 um NMOS, four times the area
+  at the old W/L, which gave 7.9% and 7.3%. The NMOS diode first drawn
+  at 1/16 um lowered the rail unit from 0.286 to 0.251 uA, because the
+  longer channel does not keep the 8 um sinks' ratio, and 0.88/16 um
+  restored 0.286 uA. The rest of the spread is the core's output
+  mirror, and the slowest pulse case over ten seeds keeps 197 ns at
+  three sigma on the schematic head (pulse bench with only = 7, ss,
+  10 samples, extracted leaves), inside the 210 ns margin.
+
+Comparator matched groups in common centroid
+  Splitting the input pairs, fold sources and sink mirror into two
+  fingers each doubled the input pairs' gate pads, and the quad's facing
+  pads coupled INS to INR by 2.1 fF. The inputs' wiring rose from 5.2
+  to 12.1 fF each. A first crossover of the inputs on metal2 shorted a2
+  to INS, which LVS caught. INS now crosses on metal1 and INR on
+  metal3. The dummies were first shorted by metal1 plates, which formed
+  wide metal with its larger spacing, and are now shorted by rings.
+  With b1, b2 and vcn on adjacent metal3 tracks (2.6 fF from b1 to b2)
+  the decision at ss took 140.9 ns, and spreading the tracks gave
+  139.8 ns against 134.8 ns before the redraw (comparator bench,
+  extracted). Scratch runs at ss put c2 at 7.5 ns per fF and b2 at
+  1.6 ns per fF, and the inputs at 0.07 ns per fF in this bench. The
+  half-width fingers fall in other bins of the kit's models, so the
+  fold sources carry 4.5% less current at ss (1.4% less at tt, 3% more
+  at ff) than their unsplit reference stack sets (operating point of
+  the kit devices, scratch deck). Splitting the reference stack the
+  same way would restore the ratio and is not done.
+
+Bias core and lockout drawn
+  The lockout's inverter gate pad sat too close to the VSSA rail and
+  its n-tap strip left the well's enclosure (7 Magic DRC errors). The
+  NMOS row was raised 0.3 um and the tap inset 0.2 um. In the bias
+  core, local interconnect laid over the resistors' guard ring notched
+  against its short sides, and via3 was drawn at its cut size (10
+  errors). The rails now contact the ring on its own contacts, and
+  via3 is drawn 0.32 um wide under metal3 long along x. The drawn core
+  starts 0.15 to 0.27 us later than the schematic (1.44 against
+  1.16 us at ss after a 1 us ramp, bias bench).
+
+Head wiring
+  Via pads wider than the metal4 wires left notches, so the wires are
+  as wide as the pads (0.33 um). Shield ties close to a shield's corner
+  broke spacing, and 0.5 um straps on 0.48 um rails broke it too
+  (0.46 um now). Each pair runs on metal4 with a VSSA shield outside
+  each net. The shifters' outputs are 0.8 um apart, so the shorter net
+  of each pair is reached 0.9 um further down its port line, where the
+  two nets neighbour each other instead of a shield.
 
 1.6 Whole circuit
 ~~~~~~~~~~~~~~~~~
