@@ -704,3 +704,32 @@ the nominal trip errors come from the comparator alone. They reach
 3.2 mV at ff 85 C 1.98 V, where the first stage's gain is lowest and the
 stronger pull-up of section 1.6 has moved the y stage's switching point
 on c2.
+
+3. Drawn cells in the sign-off configurations
+---------------------------------------------
+
+Both configurations list every drawn cell. In the main configuration
+(signoff/nowsem.toml) the library names the six leaves of the head,
+the head itself, the bias core and the lockout, and each has its own
+cell entry with its layout key, so signoff supplies the extracted
+netlist of each in place of the deck's own copy. The decks include
+nowsem_top, which stays a schematic level above with its estimated
+wire loads, and nowsem_head, whose subcircuit signoff then replaces
+with the drawn head. The head's extraction is flat: Magic extracts the
+placed leaves and the head's own wiring together, and
+build/extracted/nowsem_head.spice holds 146 devices, the sum of its
+leaves (10 selector, 32 logic, 14 and 14 shifters, 9 head bias and 67
+comparator devices, dummies included), with 469 wiring capacitors.
+A leaf's inner net keeps its path as a flat name (xlogic_trip,
+xcmp_a1), so the startup bench probes v(xdut.xhead0.xlogic_trip). The
+leaves stay listed because the model bench simulates the comparator
+and the followers alone through their own extracted netlists. The
+model and cosim benches take nowsem_head from signoff only, without an
+include of their own, because ngspice keeps the first definition of a
+subcircuit and ignores the second.
+
+The configuration of the drawn cells (signoff/head.toml, kind analog)
+lists the same nine cells, runs DRC and LVS on each, and holds one
+block row or more on each cell alone. LVS of the head compares its
+flat extraction with the schematic of nowsem_head, whose six
+subcircuits come from the leaves' own schematics.
