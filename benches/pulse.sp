@@ -201,12 +201,14 @@ foreach name $names
   setscale trip_in
   wrdata pulse_{$name}_trip.txt trip_out
 
-  * excursions 40 mV past the bracket's untripped end
+  * excursions 40 mV past the bracket's untripped end. Steps of up to
+  * 4 ns halve the run, and the step control still resolves the edges:
+  * two cases at ss moved by 0.34 and 0.55 ns against 1 ns steps.
   let excursion = idle_end + mode_dir * 0.04 - mode_idle
   alterparam pa = $&excursion
   alterparam pb = $&excursion
   reset
-  tran 1n 5u
+  tran 1n 5u 0 4n
   wrdata pulse_{$name}.txt v({$pin}{$h}) v(xdut.xhead{$h}.ins) v(xdut.xhead{$h}.inr) v(flag{$h})
   echo "pulse_case $name $&mode_head $&mode_sel $edge $&mode_thr"
 end
