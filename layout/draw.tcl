@@ -6,6 +6,7 @@
 # pad centres in the global array pad, in the script's own coordinates.
 
 set draw_dx 0
+set device_defs {}
 
 # ------------------------------------------------------------------
 # Shapes and vias
@@ -42,15 +43,16 @@ proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-# m3 track of one net, stretched to the minimum area when short
-proc track {y x1 x2} {
+# m3 track of one net, stretched to the minimum area when short; layer
+# m4 draws the same track a level higher
+proc track {y x1 x2 {layer m3}} {
     if {$x2 - $x1 < 0.37} {set x1 [expr {$x1-0.2}]; set x2 [expr {$x2+0.2}]}
-    rect m3 [expr {$x1-0.17}] [expr {$y-0.17}] [expr {$x2+0.17}] [expr {$y+0.17}]
+    rect $layer [expr {$x1-0.17}] [expr {$y-0.17}] [expr {$x2+0.17}] [expr {$y+0.17}]
 }
 
-# m3 track of one net along y
-proc track_y {x y1 y2} {
-    rect m3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
+# m3 or m4 track of one net along y
+proc track_y {x y1 y2 {layer m3}} {
+    rect $layer [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
 }
 
 # m2 lines along y and along x; half is half the width
@@ -88,16 +90,21 @@ proc tap {type x1 y1 x2 y2} {
 # One finger, gate contacts at both ends, so the box centre of the
 # generated cell is the gate centre. Pads: c centre, l and r source and
 # drain, t and b gate. Short gate pads grow outwards to the minimum
-# metal1 area unless grow is 0.
+# metal1 area unless grow is 0. contacts t or b keeps the gate contact
+# at that end only, and the pad at the other end is not set.
 
-proc device {name model w l x y {grow 1}} {
+proc device {name model w l x y {grow 1} {contacts tb}} {
     global pad draw_dx
+    set topc [expr {[string first t $contacts] >= 0}]
+    set botc [expr {[string first b $contacts] >= 0}]
+    set shift [gate_shift $model $w $l $topc $botc]
     box values [expr {$draw_dx+$x}] $y [expr {$draw_dx+$x}] $y
-    magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 1
+    magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc
     select cell $name
+    lappend ::device_defs [instance list celldef $name]
     set bb [box values]
     move e [expr {$draw_dx + $x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    move n [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    move n [expr {$y - $shift - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
     select clear
     set sd [expr {$l / 2.0 + 0.145}]
     if {[string match *pfet* $model]} {set gy 0.32} else {set gy 0.275}
@@ -105,14 +112,47 @@ proc device {name model w l x y {grow 1}} {
     set pad($name,c) [list $x $y]
     set pad($name,l) [list [expr {$x - $sd}] $y]
     set pad($name,r) [list [expr {$x + $sd}] $y]
-    set pad($name,t) [list $x [expr {$y + $gy}]]
-    set pad($name,b) [list $x [expr {$y - $gy}]]
+    array unset pad $name,t
+    array unset pad $name,b
+    if {$topc} {set pad($name,t) [list $x [expr {$y + $gy}]]}
+    if {$botc} {set pad($name,b) [list $x [expr {$y - $gy}]]}
     set pad($name,width)  $w
     set pad($name,length) $l
     if {$grow && $l < 0.5} {
-        rect m1 [expr {$x-0.145}] [expr {$y+$gy-0.115}] [expr {$x+0.145}] [expr {$y+$gy+0.175}]
-        rect m1 [expr {$x-0.145}] [expr {$y-$gy-0.175}] [expr {$x+0.145}] [expr {$y-$gy+0.115}]
+        if {$topc} {
+            rect m1 [expr {$x-0.145}] [expr {$y+$gy-0.115}] [expr {$x+0.145}] [expr {$y+$gy+0.175}]
+        }
+        if {$botc} {
+            rect m1 [expr {$x-0.145}] [expr {$y-$gy-0.175}] [expr {$x+0.145}] [expr {$y-$gy+0.115}]
+        }
     }
+}
+
+# Offset of the gate centre above the box centre of a device with one
+# gate contact. The generator centres the box, which the missing
+# contact makes shorter at one end, so a twin with both contacts is
+# drawn once to measure the difference and then removed again, its cell
+# too unless another device uses it.
+proc gate_shift {model w l topc botc} {
+    global gate_shift_cache
+    if {$topc == $botc} {return 0.0}
+    set key "$model $w $l"
+    if {![info exists gate_shift_cache($key)]} {
+        set height {}
+        foreach {name both} {gate_shift_one 0 gate_shift_both 1} {
+            box values 0 0 0 0
+            magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc $both
+            select cell $name
+            lassign [box values] x1 y1 x2 y2
+            lappend height [expr {$y2 - $y1}]
+            set def [instance list celldef $name]
+            delete
+            if {[lsearch -exact $::device_defs $def] < 0} {cellname delete $def -noprompt}
+        }
+        select clear
+        set gate_shift_cache($key) [expr {([lindex $height 1] - [lindex $height 0]) / 2.0}]
+    }
+    return [expr {$topc ? -$gate_shift_cache($key) : $gate_shift_cache($key)}]
 }
 
 # any kit generator cell, its bounding box centred at (x, y) after a
