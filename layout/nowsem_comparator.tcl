@@ -16,16 +16,19 @@ source layout/draw.tcl
 # ------------------------------------------------------------------
 # Geometry (um)
 # ------------------------------------------------------------------
-# Every x below is taken from the axis of the input pairs, which rect
+# Every x below is taken from the axis of the nmos pair, which rect
 # shifts right by x0. From the bottom: the VSSA rail, the NMOS pair
 # between its tails and the output sinks, the INS and INR buses, the
-# PMOS pair as a quad in its own well on sp, a second VSSA rail under
+# PMOS pair as one row in its own well on sp, a second VSSA rail under
 # the sink mirror quad, the PMOS tails, the VDDA rail, the fold source
-# quad and the fold reference stack above it. The bias diodes and the
-# cascode reference fill the left. The output stage stands on the right
-# as its own block: switch rows either side of a short channel, sinks
-# stacked below and sources to the right. The four cascodes stand in
-# two columns at its left edge, so c2 reaches it in about 1 um.
+# quad and the fold reference stack above it. The bias diodes, the
+# cascode reference and the cascodes of c1 fill the left. The output
+# stage stands on the right as its own block: switch rows either side
+# of a short channel, sinks stacked below and sources to the right.
+# The cascodes of c2 stand in a column at its left edge, so c2 reaches
+# it in about 1 um. b2 and a2 are kept short and clear of b1, a1 and
+# c1, because their capacitance, to those nets most of all, sets the
+# delay at a high common mode.
 
 set x0           24.50
 set draw_dx      $x0
@@ -40,52 +43,61 @@ set a2_y         3.10
 set t_inr        4.20
 set t_nb         4.90
 set t_ins        5.60
-set pair_low     8.60
-set pair_high    12.90
+set a2_step      6.00
+set pair_y       8.60
+set sp_y         10.95
+set t_b1_join    10.80
 set t_vcn        13.20
-set t_b1         14.30
-set t_b2         15.45
-set sp_y         15.15
+set t_b2         15.60
 set vssa2_y      15.94
 set vssa2_end    8.60
 set mirror_low   17.05
 set mirror_high  18.65
 set cascode_n    17.85
 set t_c1         19.14
-set well_y       19.50
+set well_y       19.30
+set t_b1         19.70
+set cascode_p    20.10
+set t_sp         21.00
+set t_a1         21.00
+set t_a2         21.60
 set t_vpa        22.59
-set t_a1         23.50
 set fold_y       24.00
 set t_pb         24.32
 set vdda_y       24.94
-set t_a2         24.96
-set t_a1_fold    25.60
 set source_low   26.05
 set source_high  27.75
 set reference_y  25.80
 set stack_y      29.20
 set height       31.00
 
+# centres of the sink mirror, the pmos pair row and the fold source
+# quad, and the column of a1; the pmos pair's b2 lies right under the
+# mirror's lower right drain
+set x_mirror    -3.90
+set x_pair      [expr {$x_mirror + 0.445}]
+set x_fold_quad  4.30
+set x_a1        -8.30
+
 # output block: sinks, switch rows and the channel levels between them
 set sink_high    16.00
 set sink_low     12.80
 set switch_n     17.60
 set switch_p     19.90
-set block_well   19.30
 set level_low    18.20
 set level_high   19.25
 set t_c2         18.62
 
 # row of each device: base y and how the device stands on it
 array set base  [list nmos $nmos_y fold $fold_y reference $reference_y stack $stack_y \
-                      pair_low $pair_low pair_high $pair_high \
-                      mirror_low $mirror_low mirror_high $mirror_high cascode_n $cascode_n \
+                      pair $pair_y mirror_low $mirror_low mirror_high $mirror_high \
+                      cascode_n $cascode_n cascode_p $cascode_p \
                       source_low $source_low source_high $source_high \
-                      vcm_low 8.20 vcm_high 10.00 fold_sink 12.60 \
+                      vcm_low 12.50 vcm_high 14.30 fold_sink 8.60 \
                       switch_n $switch_n switch_p $switch_p sink_high $sink_high sink_low $sink_low]
 array set align {nmos bottom fold top reference bottom stack bottom
-                 pair_low centre pair_high centre mirror_low centre mirror_high centre
-                 cascode_n centre source_low centre source_high centre
+                 pair centre mirror_low centre mirror_high centre
+                 cascode_n centre cascode_p centre source_low centre source_high centre
                  vcm_low centre vcm_high centre fold_sink centre
                  switch_n top switch_p bottom sink_high top sink_low top}
 
@@ -93,15 +105,16 @@ array set align {nmos bottom fold top reference bottom stack bottom
 # Drawing helpers
 # ------------------------------------------------------------------
 
-# kit device standing on a row, at x from the axis
-proc place {name model w l x row} {
+# kit device standing on a row, at x from the axis, with its gate
+# contacts at both ends unless contacts names one (t or b)
+proc place {name model w l x row {contacts tb}} {
     global base align
     switch $align($row) {
         bottom  {set y [expr {$base($row) + $w/2.0}]}
         top     {set y [expr {$base($row) - $w/2.0}]}
         default {set y $base($row)}
     }
-    device $name $model $w $l $x $y
+    device $name $model $w $l $x $y 1 $contacts
 }
 
 # ------------------------------------------------------------------
@@ -131,33 +144,29 @@ place xmnb    $nfet  4     2       -22.02   nmos
 # cascode reference and fold reference sink, left of the pmos pair
 place xmcr1   $nfet  0.42  10      -18.30   vcm_low
 place xmcr0   $nfet  0.42  10      -18.30   vcm_high
-place xmas    $nfet  2     2       -21.50   fold_sink
+place xmas    $nfet  2     2       -21.70   fold_sink
 
-# pmos pair quad in its own well
-place xdp0    $plvt  3     4        -7.77   pair_low
-place xmp3a   $plvt  3     4        -2.59   pair_low
-place xmp4a   $plvt  3     4         2.59   pair_low
-place xdp1    $plvt  3     4         7.77   pair_low
-place xdp2    $plvt  3     4        -7.77   pair_high
-place xmp4b   $plvt  3     4        -2.59   pair_high
-place xmp3b   $plvt  3     4         2.59   pair_high
-place xdp3    $plvt  3     4         7.77   pair_high
+# pmos pair A B B A in its own well, gates fed from below only
+foreach {name x contacts} {xdp0 -12.95 tb  xmp3a -7.77 b  xmp4a -2.59 b
+                           xmp4b  2.59 b   xmp3b  7.77 b  xdp1  12.95 tb} {
+    place $name $plvt 3 4 [expr {$x_pair + $x}] pair $contacts
+}
 
-# sink mirror quad
-place xdb0    $nfet  0.42  6       -16.37   mirror_low
-place xmb1a   $nfet  0.42  6        -9.19   mirror_low
-place xmb2a   $nfet  0.42  6        -2.01   mirror_low
-place xdb1    $nfet  0.42  6         5.17   mirror_low
-place xdb2    $nfet  0.42  6       -16.37   mirror_high
-place xmb2b   $nfet  0.42  6        -9.19   mirror_high
-place xmb1b   $nfet  0.42  6        -2.01   mirror_high
-place xdb3    $nfet  0.42  6         5.17   mirror_high
+# sink mirror quad, gate contacts on the outer side only, so that no
+# c1 metal lies between the rows where b2 crosses
+foreach {name x row contacts} {xdb0 -10.77 mirror_low  tb  xmb1a -3.59 mirror_low  b
+                               xmb2a  3.59 mirror_low  b   xdb1  10.77 mirror_low  tb
+                               xdb2 -10.77 mirror_high tb  xmb2b -3.59 mirror_high t
+                               xmb1b  3.59 mirror_high t   xdb3  10.77 mirror_high tb} {
+    place $name $nfet 0.42 6 [expr {$x_mirror + $x}] $row $contacts
+}
 
-# cascodes beside the output block, nmos below pmos
-place xmc3    $nlvt  1     0.5       9.72   cascode_n
+# cascodes, nmos below pmos: c2's beside the output block, c1's at the
+# left edge, so that b1, c1 and a1 stay clear of b2 and a2
+place xmc3    $nlvt  1     0.5     -22.00   cascode_n
+place xmc1    $plvt  1     0.5     -22.00   cascode_p
 place xmc4    $nlvt  1     0.5      11.40   cascode_n
-place xmc1    $plvt  1     0.5       9.72   fold
-place xmc2    $plvt  1     0.5      11.40   fold
+place xmc2    $plvt  1     0.5      11.40   cascode_p
 
 # pmos tails
 place xmpt0   $plvt  4     2        -4.77   fold
@@ -166,14 +175,12 @@ place xmpt2   $plvt  4     2         1.59   fold
 place xmpt3   $plvt  4     2         4.77   fold
 
 # fold source quad under the fold reference stack, on its pitch
-place xdf0    $plvt  0.5   8       -13.06   source_low
-place xma2a   $plvt  0.5   8        -3.88   source_low
-place xma1a   $plvt  0.5   8         5.30   source_low
-place xdf1    $plvt  0.5   8        14.48   source_low
-place xdf2    $plvt  0.5   8       -13.06   source_high
-place xma1b   $plvt  0.5   8        -3.88   source_high
-place xma2b   $plvt  0.5   8         5.30   source_high
-place xdf3    $plvt  0.5   8        14.48   source_high
+foreach {name x row} {xdf0 -13.77 source_low   xma2a -4.59 source_low
+                      xma1a  4.59 source_low   xdf1  13.77 source_low
+                      xdf2 -13.77 source_high  xma1b -4.59 source_high
+                      xma2b  4.59 source_high  xdf3  13.77 source_high} {
+    place $name $plvt 0.5 8 [expr {$x_fold_quad + $x}] $row
+}
 
 # output switches, one column a gate net: c2, z (keeper), y, z, w
 place xmin    $nfet  0.42  0.15     13.00   switch_n
@@ -198,39 +205,35 @@ place xmtp    $plvt  4     2        25.20   fold
 # cascode gate source, pbias diode and fold reference stack
 place xmcs    $plvt  2     2       -22.41   reference
 place xmpb    $plvt  4     2       -19.23   reference
-place xmar0   $plvt  1     8       -13.06   stack
-place xmar1   $plvt  1     8        -3.88   stack
-place xmar2   $plvt  1     8         5.30   stack
-place xmar3   $plvt  1     8        14.48   stack
+foreach {name x} {xmar0 -13.77  xmar1 -4.59  xmar2 4.59  xmar3 13.77} {
+    place $name $plvt 1 8 [expr {$x_fold_quad + $x}] stack
+}
 
 # ------------------------------------------------------------------
 # Wells, taps and rails
 # ------------------------------------------------------------------
 
 # VSSA rails over substrate taps, joined along the left edge; the
-# second rail stops short of the cascodes
+# second rail stops short of c2's cascodes
 tap   psd  $xmin  0.00                   $xmax       0.48
 tap   psd  $xmin  [expr {$vssa2_y-0.24}] $vssa2_end  [expr {$vssa2_y+0.24}]
 tap   psd  $xmin  0.62                   [expr {$xmin+0.48}]  [expr {$vssa2_y-0.38}]
 rect  m1   $xmin  0.00                   [expr {$xmin+0.48}]  $vssa2_y
 
-# VDDA rail over an n-tap strip; one well for the pmos rows and the
-# output block
+# VDDA rail over an n-tap strip; one well for the pmos rows, the pmos
+# cascodes and the output block
 rect  nwell $xmin  $well_y  $xmax  $height
-rect  nwell 12.40  $block_well   $xmax  $well_y
 rect  m1    $xmin  [expr {$vdda_y-0.24}]  $xmax  [expr {$vdda_y+0.24}]
 tap   nsd   [expr {$xmin+0.20}]  [expr {$vdda_y-0.24}]  [expr {$xmax-0.20}]  [expr {$vdda_y+0.24}]
 
-# well of the pmos pair, tapped at both ends and tied to sp by a strap
-# over the quad
-set y1 [expr {$pair_low - 2.30}]
-set y2 [expr {$pair_high + 2.30}]
-rect  nwell -11.25  $y1  11.25  $y2
-foreach x {-10.75 10.75} {
-    tap nsd [expr {$x-0.24}] [expr {$y1+0.50}] [expr {$x+0.24}] [expr {$y2-0.50}]
-    rect m1 [expr {$x-0.13}] [expr {$y2-0.60}] [expr {$x+0.13}] $sp_y
-}
-rect  m1  -10.99  [expr {$sp_y-0.13}]  10.99  [expr {$sp_y+0.13}]
+# well of the pmos pair, tied to sp by a tap strip along the row, which
+# keeps every drain within the latch-up distance of a tap
+set x_tap [expr {[lindex $pad(xdp0,l) 0] - 0.70}]
+set x_end [expr {[lindex $pad(xdp1,r) 0] + 0.70}]
+set y1 [expr {$pair_y - 2.30}]
+set y2 [expr {$sp_y + 0.51}]
+rect  nwell [expr {$x_tap-0.60}]  $y1  $x_end  $y2
+tap   nsd [expr {$x_tap-0.24}] [expr {$sp_y-0.24}] [lindex $pad(xdp1,r) 0] [expr {$sp_y+0.24}]
 
 # ------------------------------------------------------------------
 # NMOS pair
@@ -244,81 +247,72 @@ dummy xdn1  $vssa_y
 foreach {left right} {xmn1a xmn2a  xmn2b xmn1b} {
     via1 [bridge $left $right $sn_y] $sn_y
 }
+set x_sn  [expr {([lindex $pad(xmn2b,r) 0] + [lindex $pad(xmn1b,l) 0]) / 2.0}]
 via1  [bridge xmn2a xmn2b $a2_y] $a2_y
 via1  [lindex $pad(xmn1a,l) 0] $a1_y
 via1  [lindex $pad(xmn1b,r) 0] $a1_y
-hline $a1_y [lindex $pad(xmn1a,l) 0] [lindex $pad(xmn1b,r) 0]
+hline $a1_y $x_a1 [lindex $pad(xmn1b,r) 0]
 
 # ------------------------------------------------------------------
 # INS and INR
 # ------------------------------------------------------------------
-# Each input has one bus across the pairs, two nmos gates and one gate
-# of the lower pmos row from below. Through that gate's poly it reaches
-# the diagonal gate of the upper row in the gap between the rows, INS
-# on metal1 and INR on metal3, so that a2 passes on metal2. The buses
-# have equal length either side of the NBIAS track. INR's crossing is
-# wider by what its risers are shorter, so that both inputs run
-# 17.4 um of wire.
+# Each input has one bus under the pairs, two nmos gates from above and
+# two pmos gates from below. INR's bus runs as far as INS's, beyond its
+# own gates, so that both inputs carry the same 22.4 um of wire: INS
+# has the longer nmos stubs and INR the longer pmos ones.
 
-set x_bus [lindex $pad(xmn1b,c) 0]
-foreach {bus n1 n2 low} [list $t_ins xmn1a xmn1b xmp3a  $t_inr xmn2a xmn2b xmp4a] {
-    foreach dev [list $n1 $n2] {
+set x_left  [expr {min([lindex $pad(xmp3a,c) 0], [lindex $pad(xmn1a,c) 0])}]
+set x_right [expr {max([lindex $pad(xmp3b,c) 0], [lindex $pad(xmn1b,c) 0])}]
+foreach {bus nmos pmos} [list $t_ins {xmn1a xmn1b} {xmp3a xmp3b} \
+                               $t_inr {xmn2a xmn2b} {xmp4a xmp4b}] {
+    foreach dev $nmos {
         gate $dev t $bus
     }
-    lassign $pad($low,b) x y
-    via1  $x $y
-    lane  $x $bus $y
-    via2  $x $bus
-    track $bus [expr {-$x_bus}] $x_bus
+    foreach dev $pmos {
+        gate $dev b $bus
+    }
+    track $bus $x_left $x_right
 }
-
-set yl [expr {[lindex $pad(xmp3a,t) 1] + 0.115}]
-set yu [expr {[lindex $pad(xmp3b,b) 1] - 0.115}]
-set ym [expr {($yl + $yu) / 2.0}]
-rect    m1 -1.13 [expr {$yl-0.23}] -0.87 [expr {$ym+0.07}]
-rect    m1 -1.13 [expr {$ym-0.07}]  1.13 [expr {$ym+0.07}]
-rect    m1  0.87 [expr {$ym-0.07}]  1.13 [expr {$yu+0.23}]
-stack    1.70 [lindex $pad(xmp4a,t) 1]
-stack   -1.70 [lindex $pad(xmp4b,b) 1]
-track_y  1.70 [lindex $pad(xmp4a,t) 1] $ym
-track   $ym -1.70 1.70
-track_y -1.70 $ym [lindex $pad(xmp4b,b) 1]
 
 # ------------------------------------------------------------------
 # PMOS pair
 # ------------------------------------------------------------------
-# sp joins the inner pads of each row in the middle, the lower row's
-# on a line under the quad to the dummies, the upper row's up to the
-# strap, which also ties the dummies and the well. The lower row's
-# drains rise from their pads, the upper row's from stubs just outside
-# them, and b1 and b2 cross on metal3 above the quad.
+# The B fingers share b2 in the middle, which rises straight to its
+# metal4 track. Each A finger shares sp with its B neighbour, and sp
+# rises from both to the tap strip over the row. The A drains at the row's
+# ends meet on metal3 over the row, from which b1 rises on metal2 past
+# the cascode reference to its line through the sink mirror, and over
+# the right dummy to the mirror's upper right drain.
 
-foreach {left right y} [list xmp3a xmp4a $pair_low  xmp4b xmp3b $pair_high] {
-    bridge $left $right $y
+foreach {left right} {xmp3a xmp4a  xmp4b xmp3b} {
+    set x [bridge $left $right $pair_y]
+    rect m1 [expr {$x-0.13}] $pair_y [expr {$x+0.13}] $sp_y
 }
-set y_sp_low [expr {[lindex $pad(xmp3a,b) 1] - 0.43}]
-rect  m1  -0.13  $y_sp_low   0.13  $pair_low
-rect  m1  -0.13  $pair_high  0.13  $sp_y
-set x [lindex $pad(xdp1,l) 0]
-rect  m1  [expr {-$x}]  [expr {$y_sp_low-0.13}]  $x  [expr {$y_sp_low+0.13}]
+dummy xdp0 $sp_y
+dummy xdp1 $sp_y
 
-foreach {low high x} {xdp0 xdp2 -10.75  xdp1 xdp3 10.75} {
-    dummy $low  $pair_high $x
-    dummy $low  $y_sp_low
-    dummy $high $sp_y      $x
-}
+set y [pad_y xmp4a 1.20]
+set x_b2 [bridge xmp4a xmp4b $y]
+via1  $x_b2 $y
+lane  $x_b2 $y $t_b2
+via2  $x_b2 $t_b2
 
-foreach {dev end track} [list xmp3a l $t_b1  xmp4a r $t_b2] {
-    riser $dev $end $track via2
+foreach dev {xmp3a xmp3b} end {l r} {
+    set x [lindex $pad($dev,$end) 0]
+    stack   $x $y
+    track_y $x $y $t_b1_join
 }
-foreach {dev end x track} [list xmp4b l -5.20 $t_b2  xmp3b r 5.20 $t_b1] {
-    stub $dev $end $x
-    lane $x $pair_high $track
-    via2 $x $track
+set x_b1_left  [expr {[lindex $pad(xmcr0,r) 0] + 0.55}]
+set x_b1_right [lindex $pad(xdp1,c) 0]
+track $t_b1_join [lindex $pad(xmp3a,l) 0] $x_b1_right
+foreach {x top} [list $x_b1_left $mirror_low  $x_b1_right $t_b1] {
+    via2 $x $t_b1_join
+    lane $x $t_b1_join $top
+    via2 $x $top
 }
 
 # ------------------------------------------------------------------
-# Sink mirror and nmos cascodes
+# Sink mirror
 # ------------------------------------------------------------------
 
 # VSSA: outer pads to the dummies, dummies down to the rail
@@ -331,54 +325,87 @@ foreach {left right y} [list xdb0 xmb1a $mirror_low  xmb2a xdb1 $mirror_low \
     bridge $left $right $y
 }
 
-# c1 on every gate: both columns, then across the upper row
-gate_pair xmb1a xmb2b
-gate_pair xmb2a xmb1b
-set yg [lindex $pad(xmb1b,t) 1]
-rect  m1 [lindex $pad(xmb2b,t) 0] [expr {$yg-0.115}] [lindex $pad(xmb1b,t) 0] [expr {$yg+0.115}]
-stack -1.00 $yg
-track $t_c1 -1.00 [lindex $pad(xmc3,r) 0]
-
-# b1 crosses on metal2, b2 on metal3
-set xl [lindex $pad(xmb1a,r) 0]
-set xr [lindex $pad(xmb2a,l) 0]
-cross   $xl $xr $mirror_low $mirror_high
-lane    $xl $t_b1 $mirror_low
-via2    $xl $t_b1
-track_y $xr $t_b2 $mirror_low
-track   $t_b1 $xl [lindex $pad(xmc3,l) 0]
-track   $t_b2 -5.20 [lindex $pad(xmc4,l) 0]
-
-# cascodes: vcn on a strap under both, sources from the b tracks
-lassign $pad(xmc3,b) x3 yb
-lassign $pad(xmc4,b) x4
-rect  m1 [expr {$x3-0.23}] [expr {$yb-0.115}] [expr {$x4+0.23}] [expr {$yb+0.115}]
-set x_vcn [expr {($x3 + $x4) / 2.0}]
-via1  $x_vcn $yb
-lane  $x_vcn $t_vcn $yb
-via2  $x_vcn $t_vcn
-foreach {dev track} [list xmc3 $t_b1  xmc4 $t_b2] {
-    lassign $pad($dev,l) x y
-    via2 $x $track
-    lane $x $track $y
-    via1 $x $y
-}
-
-# c1 and c2 rise from the nmos cascodes to the pmos ones
-set yt [lindex $pad(xmc1,c) 1]
-foreach {low high} {xmc3 xmc1  xmc4 xmc2} {
-    lassign $pad($low,r) x y
+# c1 on every gate: up each column on metal2, across the upper row and
+# out to the left on metal3
+foreach {low high} {xmb1a xmb2b  xmb2a xmb1b} {
+    lassign $pad($low,b) x y
+    set yt [lindex $pad($high,t) 1]
     via1 $x $y
     lane $x $y $yt
     via1 $x $yt
 }
-via2  [lindex $pad(xmc3,r) 0] $t_c1
+lassign $pad(xmb2b,t) x_c1 yg
+set x_c1 [expr {$x_c1 - $pad(xmb2b,length) / 2.0 + 0.30}]
+rect  m1 $x_c1 [expr {$yg-0.115}] [lindex $pad(xmb1b,t) 0] [expr {$yg+0.115}]
+stack $x_c1 $yg
+track $t_c1 [lindex $pad(xmc3,r) 0] $x_c1
 
-# c2 to the output block, about 1 um
-set x_c2 [lindex $pad(xmc4,r) 0]
+# b2's drains cross in the middle on metal3 and drop to the metal4
+# track, which the pmos pair's b2 riser joins. b1's drains do not
+# cross: the lower left one takes b1 on metal3 through the channel of
+# its own finger, the upper right one from above, from b1's right
+# riser.
+set xl [lindex $pad(xmb1a,r) 0]
+set xr [lindex $pad(xmb2a,l) 0]
+set ym [expr {($mirror_low + $mirror_high) / 2.0}]
+stack   $xr $mirror_low
+stack   $xl $mirror_high
+track_y $xr $mirror_low $ym
+track   $ym $xl $xr
+track_y $xl $ym $mirror_high
+via1    $xl $mirror_low
+via1    $xr $mirror_high
+
+track_y $xr $t_b2 $mirror_low
+track   $t_b2 $xr $x_b2
+via3    $xr $t_b2
+track   $t_b2 $xr [lindex $pad(xmc4,l) 0] m4
+
+via2    $xl $mirror_low
+track   $mirror_low [lindex $pad(xmc3,l) 0] $xl
+track   $t_b1 $xr $x_b1_right
+via2    $xr $t_b1
+lane    $xr $mirror_high $t_b1
+
+# ------------------------------------------------------------------
+# Cascodes
+# ------------------------------------------------------------------
+
+# c2's: vcn from its track, b2 down from metal4, c2 up to the pmos
+# cascode and across to the output block, about 1 um
+lassign $pad(xmc4,b) x y
+via1  $x $y
+lane  $x $t_vcn $y
+via2  $x $t_vcn
+lassign $pad(xmc4,l) x y
+track_y $x $t_b2 $y m4
+via3  $x $y
+stack $x $y
+track $y $x $x
+
+lassign $pad(xmc4,r) x_c2 y
+via1  $x_c2 $y
+lane  $x_c2 $y [lindex $pad(xmc2,r) 1]
+via1  $x_c2 [lindex $pad(xmc2,r) 1]
 via2  $x_c2 $t_c2
 track $t_c2 $x_c2 [lindex $pad(xmin,c) 0]
 stack [lindex $pad(xmin,c) 0] $t_c2
+
+# c1's: vcn from its track, b1 from its line, c1 up to the pmos
+# cascode and down from its track
+lassign $pad(xmc3,b) x y
+via1  $x $y
+lane  $x $t_vcn $y
+via2  $x $t_vcn
+lassign $pad(xmc3,l) x y
+track_y $x $mirror_low $y
+stack $x $y
+
+lassign $pad(xmc3,r) x y
+via1  $x $y
+lane  $x $y [lindex $pad(xmc1,r) 1]
+via1  $x [lindex $pad(xmc1,r) 1]
+via2  $x $t_c1
 
 # ------------------------------------------------------------------
 # Tails and bias diode
@@ -405,7 +432,7 @@ foreach {left right} {xmnb xmnt0  xmnt1 xmnt2} {
 # sn runs on metal2 along the row to the pair
 via1  [bridge xmnt0 xmnt1 $sn_y] $sn_y
 via1  [lindex $pad(xmnt2,r) 0] $sn_y
-hline $sn_y [lindex $pad(xmnt0,r) 0] 3.18
+hline $sn_y [lindex $pad(xmnt0,r) 0] $x_sn
 
 # ------------------------------------------------------------------
 # Cascode and fold references
@@ -421,7 +448,7 @@ lassign   $pad(xmcr0,t) x y
 via1      -14.00 $y
 lane      -14.00 $y $t_vcn
 via2      -14.00 $t_vcn
-track     $t_vcn [lindex $pad(xmcs,l) 0] $x_vcn
+track     $t_vcn [lindex $pad(xmcs,l) 0] [lindex $pad(xmc4,c) 0]
 
 # VSSA to the left edge
 foreach dev {xmcr1 xmas} {
@@ -442,13 +469,20 @@ riser xmas r $t_vpa via2
 
 set yp [expr {$fold_y - 0.50}]
 
-# sp: the tails' shared drains drop to the strap over the pair
-foreach {left right} {xmpt0 xmpt1  xmpt2 xmpt3} {
-    set x [bridge $left $right $yp]
+# sp: the tails' shared drains meet on metal3 over the tails and drop
+# to the tap strip over the pair between the b2 riser and a2
+set x_right [bridge xmpt2 xmpt3 $yp]
+set x_left  [bridge xmpt0 xmpt1 $yp]
+foreach x [list $x_left $x_right] {
     via1 $x $yp
-    lane $x $sp_y $yp
-    via1 $x $sp_y
+    lane $x $t_sp $yp
+    via2 $x $t_sp
 }
+track $t_sp $x_left $x_right
+set x_sp 0.90
+via2  $x_sp $t_sp
+lane  $x_sp $sp_y $t_sp
+via1  $x_sp $sp_y
 
 # VDDA: the middle bridge straight up, the outer pads stepped out
 set x [bridge xmpt1 xmpt2 $yp]
@@ -461,32 +495,47 @@ foreach {dev end x} {xmpt0 l -6.37  xmpt3 r 6.37} {
 
 # vpa on the cascode gates
 foreach dev {xmc1 xmc2} {
-    gate $dev b $t_vpa
+    gate $dev t $t_vpa
 }
-track $t_vpa [lindex $pad(xmas,r) 0] [lindex $pad(xmc2,c) 0]
+track $t_vpa [lindex $pad(xmc1,c) 0] [lindex $pad(xmc2,c) 0]
 
 # ------------------------------------------------------------------
 # a1 and a2
 # ------------------------------------------------------------------
-# Both rise on metal2 from the nmos pair, a1 beside the pmos quad and
-# a2 on its axis, past the tails and the VDDA rail to the fold source
-# quad, and reach the pmos cascodes on metal3 on the way.
+# a2 rises on metal2 from the middle of the nmos row, steps out under
+# the pmos row and climbs past it and over the sink mirror's right
+# dummy straight into the fold source quad's crossing. It reaches its
+# pmos cascode on metal4. a1 rises at the pmos row's left side, hops
+# over sn on metal3 and reaches its cascode at the left edge.
 
-set x_a1 [lindex $pad(xmn1b,r) 0]
-lane  $x_a1 $a1_y $t_a1_fold
-lane  0 $a2_y [expr {$source_low - 0.65}]
+set x_a2   [expr {([lindex $pad(xma2a,r) 0] + [lindex $pad(xma1a,l) 0]) / 2.0}]
+set y_fold [expr {($source_low + $source_high) / 2.0}]
 
-lassign $pad(xmc1,l) x y
-via2  $x_a1 $t_a1
-track $t_a1 $x_a1 $x
-stack $x $y
-
+lane  0 $a2_y $a2_step
+hline $a2_step 0 $x_a2
+lane  $x_a2 $a2_step $y_fold
 lassign $pad(xmc2,l) x y
-via2  0 $t_a2
-track $t_a2 0 $x
-via2  $x $t_a2
+foreach xv [list $x_a2 $x] {
+    via2  $xv $t_a2
+    via3  $xv $t_a2
+    track $t_a2 $xv $xv
+}
+track $t_a2 $x_a2 $x m4
 lane  $x $y $t_a2
 via1  $x $y
+
+set y_hop [expr {$t_inr - 0.75}]
+via2    $x_a1 $a1_y
+track_y $x_a1 $a1_y $y_hop
+via2    $x_a1 $y_hop
+lassign $pad(xma1b,r) xt yt
+lane    $x_a1 $y_hop $yt
+hline   $yt $x_a1 $xt
+lassign $pad(xmc1,l) x y
+via2    $x_a1 $t_a1
+track   $t_a1 $x $x_a1
+track_y $x $t_a1 $y
+stack   $x $y
 
 # ------------------------------------------------------------------
 # Fold source quad
@@ -507,15 +556,7 @@ foreach {low high top} {xma2a xma1b xmar1  xma1a xma2b xmar2} {
     gate_pair $low $high
     gate_pair $high $top
 }
-
-set xl [lindex $pad(xma2a,r) 0]
-set xr [lindex $pad(xma1a,l) 0]
-cross   $xl $xr $source_low $source_high
-hline   [expr {$source_low - 0.65}] 0 $xl
-lane    $xl [expr {$source_low - 0.65}] $source_low
-via2    $x_a1 $t_a1_fold
-track   $t_a1_fold $xr $x_a1
-track_y $xr $t_a1_fold $source_low
+cross [lindex $pad(xma2a,r) 0] [lindex $pad(xma1a,l) 0] $source_low $source_high
 
 # ------------------------------------------------------------------
 # Output block
