@@ -470,6 +470,29 @@ Comparator matched groups in common centroid
   the kit devices, scratch deck). Splitting the reference stack the
   same way would restore the ratio and is not done.
 
+Comparator's b2 and a2 rerouted
+  With the matched groups in common centroid, the whole head's rail
+  1.95 V undershoot took 112.4 ns against 94 ns before, and the model
+  bench's agreement fell to -22.8% (model bench at tt, extracted head).
+  The falling decision at INR 1.15 V took 77.2 ns on the extracted
+  comparator against 63.3 ns on the previous drawing and 37.6 ns on
+  the schematic (comparator bench moved up by 0.15 V, scratch run at
+  tt). Adding 5 fF to one net at a time on the schematic cost 10.6 ns
+  on b2 and 6.0 ns on a2, and nothing on a1, b1 or c1, and 2 fF of
+  coupling from b2 to c1 or a1 cost about 9 ns. A first reroute that
+  kept the PMOS quad left b2 between c1's gate pads and a c1 track,
+  because Magic counts coupling on one layer out to 8 um, and b2 only
+  fell to 6.6 fF. The PMOS pair is now one A B B A row with its b2
+  drains side by side, c1's cascodes stand at the left edge, and b2
+  and a2 reach their cascodes on metal4. b2 fell from 7.3 to 4.5 fF,
+  a2 from 7.8 to 6.2 fF and c2 from 2.1 to 1.8 fF, while b1 and a1,
+  which cost nothing, grew to 11.4 and 10.4 fF. The falling decision
+  at 1.15 V came to 63.2 ns and the comparator bench to 82.6 ns at tt
+  and 127.0 ns at ss (extracted). The one-row pair, first tapped at one
+  end only, failed the kit's latch-up rule LU.3 in KLayout's DRC, which
+  Magic's default rules do not hold, and now has a tap strip along the
+  row.
+
 Bias core and lockout drawn
   The lockout's inverter gate pad sat too close to the VSSA rail and
   its n-tap strip left the well's enclosure (7 Magic DRC errors). The
@@ -563,6 +586,40 @@ Two heads 10 ns apart over mismatch
   1.62 V) to +3.76 mV (ff 85 C 1.98 V), and the worst drift of the
   tempco bench from 0.20 to 2.73 mV (ff 85 C 1.98 V), both far inside
   their rows (30 mV and 12 mV).
+
+Two heads 10 ns apart after the drawing
+  In the first sign-off run with the whole head drawn, two of the ten
+  mismatch samples of the order bench latched the later head, with
+  head-to-head differences of 12.3 and 13.3 ns (order bench at tt,
+  extracted, samples 4 and 6). Removing one group's mismatch at a time
+  from sample 4's netlist (mult = 1e6, scratch reruns with signoff's
+  ngspice settings, not kept) showed the comparator carried it: the
+  difference fell to 5.7 ns without the comparator's mismatch, to
+  7.7 ns without that of its PMOS bias diode xmpb and the PMOS devices
+  it feeds other than the tails, to 8.7 ns without xmpb alone, and to
+  7.0 ns without the sink mirror's. A composite xmpb of four 4/2 um
+  units in series and parallel (the tails' unit on four times the
+  area) brought samples 4 and 6 to 5.3 and 3.0 ns on the same netlists,
+  but the four devices change every later device's draw, so the other
+  eight samples could not be compared one to one. The sink mirror at
+  L = 12 um brought them to 11.8 and 10.1 ns only. Neither change was
+  taken, because the rerouted comparator above met the row on its own
+  draws (largest difference 7.9 ns, order bench at tt, 10 samples).
+  The draws follow each device's place in the extracted netlist, so
+  every redraw of the comparator deals a new set, and three interim
+  layouts gave largest differences of 10.5, 5.0 and 7.9 ns. The row
+  is met with little margin, and the composite PMOS diode is the next
+  lever if it is missed again.
+
+Model without a common-mode term
+  The model's comparator term is fitted at common modes of 0.45, 0.75
+  and 1.05 V with no dependence on the common mode, while the drawn
+  comparator is slower near the top of its window (INR 1.15 V) than
+  at 1.0 V, which the schematic is not. After the reroute the model's
+  worst errors are -19.5% (rail 1.95 V undershoot, 96.4 ns extracted
+  against 77.6 ns) and +17.3% (rail 1.55 V undershoot) against the
+  20% row (model bench at tt). A common-mode term in the fit would
+  close both and is not in the model yet.
 
 1.7 Head model
 ~~~~~~~~~~~~~~
