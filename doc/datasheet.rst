@@ -8,7 +8,7 @@ Nowsem watches up to four 1.8 V rails, or their local grounds, in the
 always-on domain of a SKY130 power-management chip and latches a flag
 when an input crosses its programmed threshold. Each of the four probe
 heads can be armed for undershoot or overshoot on its rail or on its
-ground. The analog core draws 17.7 uA with all four heads armed and runs
+ground. The analog core draws 18.1 uA with all four heads armed and runs
 from VDDA of 1.62 to 1.98 V over -40 to 85 C.
 
 Each head shifts its input into the comparator's range with a source
@@ -105,11 +105,12 @@ Address  Register   Content
 
 The next table gives the characteristics at the four sign-off corners:
 tt 27 C 1.80 V, ss -40 C 1.62 V, ff 85 C 1.98 V and ff 85 C 1.62 V.
-Every figure comes from the sign-off run named in section 7. The six
-leaf blocks of the head are simulated from their extracted layout, while
-the bias core, the lockout and the wires between blocks are schematic
-with estimated loads. Trip errors are the mean plus and minus three
-sigma over 30 fixed mismatch seeds, taken at the pin.
+Every figure comes from the sign-off run named in section 9. Every
+analog cell below the top level is simulated from its extracted layout:
+each head as one drawn cell with its six leaves and its own wiring, the
+bias core and the lockout. Only the level that joins them stays a
+schematic with estimated wire loads. Trip errors are the mean plus and
+minus three sigma over 30 fixed mismatch seeds, taken at the pin.
 
 .. list-table::
    :header-rows: 1
@@ -122,58 +123,64 @@ sigma over 30 fixed mismatch seeds, taken at the pin.
      - ff 1.62 V
    * - Supply current, four heads armed and idle
      - at most 22 uA at tt
-     - 17.67 uA
+     - 18.07 uA
      -
      -
      -
    * - Peak supply current, one input held at its trip point
      - at most 22 uA at tt
-     - 18.83 uA
-     - 12.79 uA
-     - 26.43 uA
-     - 24.90 uA
+     - 19.18 uA
+     - 12.71 uA
+     - 27.65 uA
+     - 26.20 uA
    * - Trip error, rail 1.55 to 1.95 V, worst threshold
      - within 30 mV
-     - -14.1 mV
-     - -20.2 mV
-     - +14.2 mV
-     - +13.6 mV
+     - -14.6 mV
+     - -18.7 mV
+     - +16.0 mV
+     - +15.1 mV
    * - Trip error, ground -0.15 to 0.25 V, worst threshold
      - within 30 mV
-     - -16.8 mV
-     - -17.4 mV
-     - +19.6 mV
-     - +18.3 mV
+     - -15.6 mV
+     - -16.5 mV
+     - +19.0 mV
+     - +17.6 mV
    * - Trip-point change from -40 and 85 C against 27 C
      - at most 12 mV
-     - 0.49 mV
+     - 0.59 mV
      - 0.20 mV
-     - 2.73 mV
-     - 1.37 mV
+     - 2.44 mV
+     - 1.66 mV
    * - Worst delay, 300 ns excursion at 40 mV overdrive
      - flag set at every corner
-     - 144.6 ns
-     - 177.2 ns
-     - 147.3 ns
-     - 134.5 ns
+     - 141.9 ns
+     - 172.4 ns
+     - 137.4 ns
+     - 128.3 ns
    * - 300 ns excursions missed, 14 cases
      - none
      - 0
      - 0
      - 0
      - 0
+   * - Slowest case over 10 mismatch seeds, mean plus three sigma
+     - flag set in every seed
+     -
+     - 204.1 ns
+     -
+     -
    * - 100 ns excursions missed, 14 cases (stretch)
      - none at tt
      - 5
-     -
-     -
-     -
+     - 5
+     - 2
+     - 2
    * - Bias within 5% after a 1, 10 or 100 us ramp
      - at most 5 us
-     - 0.99 us
-     - 1.16 us
-     - 0.77 us
-     - 0.81 us
+     - 1.13 us
+     - 1.41 us
+     - 0.95 us
+     - 0.95 us
    * - Heads armed after a 10 us ramp, clear until 15 us
      - at most 20 us
      - 15.005 us
@@ -192,7 +199,7 @@ change comes from the comparator's finite gain. It is largest at ff
 85 C 1.98 V, where the gain is lowest. The drift row is taken without
 mismatch, as the specification states it. The peak current with an
 input resting at its trip point is held to 22 uA at tt only. At ff 85 C
-it reaches 26.4 uA, which the system must allow for while a rail
+it reaches 27.6 uA, which the system must allow for while a rail
 settles exactly at its threshold.
 
 The model of section 6 gives the delay at other overdrives and bias
@@ -288,42 +295,45 @@ given in the next table.
 ================================  ==================  ==================
 Parameter                         Rail or rising      Ground or falling
 ================================  ==================  ==================
-Follower current I                1.41 uA             1.38 uA
-Follower C, rail (rise, fall)     392 fF              458 fF
-Follower C, ground (rise, fall)   383 fF              746 fF
+Follower current I                1.57 uA             1.39 uA
+Follower C, rail (rise, fall)     433 fF              499 fF
+Follower C, ground (rise, fall)   390 fF              762 fF
 Follower gain                     0.851               0.996
-Comparator t0 (CMP rise, fall)    28.0 ns             23.3 ns
-Comparator Q (CMP rise, fall)     4.91 fC             3.38 fC
+Comparator t0 (CMP rise, fall)    30.0 ns             23.9 ns
+Comparator Q (CMP rise, fall)     3.68 fC             2.59 fC
 Comparator I                      0.202 uA
-Comparator n                      1.15
+Comparator n                      1.33
 Logic delay                       0.62 ns
-Offsets, four modes               0.24 to 0.29 mV
+Offsets, four modes               0.28 to 0.32 mV
 ================================  ==================  ==================
 
-The comparator fit has an rms error of 9.2% over overdrives of 15 to
+The comparator fit has an rms error of 9.6% over overdrives of 15 to
 80 mV, three common modes and two bias currents. The fitted n describes
 the shape of delay against overdrive and need not equal the input
-pair's slope factor. The next table compares the model with the
+pair's slope factor. The comparator term has no dependence on the
+common mode, while the drawn comparator decides more slowly near the
+top of its input window, so the rail 1.95 V undershoot is the model's
+worst case. The next table compares the model with the
 extracted head at 40 mV overdrive in all 14 excursions, where the
 specification allows 20%.
 
 ======================  ==============  ==============  ========
 Excursion               Extracted head  Model           Error
 ======================  ==============  ==============  ========
-rail 1.55 V, under      104.6 ns        121.8 ns        +16.4%
-rail 1.55 V, over       97.9 ns         96.8 ns         -1.2%
-rail 1.58 V, under      102.9 ns        113.6 ns        +10.4%
-rail 1.58 V, over       98.0 ns         96.8 ns         -1.3%
-rail 1.95 V, under      95.8 ns         81.9 ns         -14.5%
-rail 1.95 V, over       107.9 ns        107.8 ns        -0.1%
-ground -0.15 V, under   144.6 ns        135.6 ns        -6.2%
-ground -0.15 V, over    113.4 ns        96.0 ns         -15.3%
-ground 0.00 V, under    117.0 ns        109.3 ns        -6.6%
-ground 0.00 V, over     108.5 ns        96.2 ns         -11.4%
-ground 0.05 V, under    117.4 ns        109.3 ns        -6.8%
-ground 0.05 V, over     95.1 ns         83.8 ns         -11.8%
-ground 0.25 V, under    119.8 ns        109.3 ns        -8.7%
-ground 0.25 V, over     133.7 ns        136.3 ns        +2.0%
+rail 1.55 V, under      99.6 ns         116.8 ns        +17.2%
+rail 1.55 V, over       92.0 ns         91.3 ns         -0.8%
+rail 1.58 V, under      98.9 ns         108.8 ns        +10.0%
+rail 1.58 V, over       92.1 ns         91.3 ns         -0.9%
+rail 1.95 V, under      96.4 ns         77.6 ns         -19.5%
+rail 1.95 V, over       101.5 ns        102.3 ns        +0.8%
+ground -0.15 V, under   142.0 ns        133.4 ns        -6.1%
+ground -0.15 V, over    108.1 ns        91.7 ns         -15.3%
+ground 0.00 V, under    116.2 ns        106.8 ns        -8.1%
+ground 0.00 V, over     104.5 ns        91.7 ns         -12.3%
+ground 0.05 V, under    116.8 ns        106.8 ns        -8.6%
+ground 0.05 V, over     91.3 ns         79.3 ns         -13.1%
+ground 0.25 V, under    119.9 ns        106.8 ns        -11.0%
+ground 0.25 V, over     129.2 ns        132.2 ns        +2.3%
 ======================  ==============  ==============  ========
 
 7. Application rules
@@ -338,10 +348,10 @@ there is no mutual exclusion element. The controller then reports the
 lowest index and sets MULTI. An excursion on one head 10 ns ahead of
 another names the earlier head at every corner without mismatch and in
 every one of 10 mismatch seeds at tt, where the two heads' delays
-differ by at most 8.0 ns (order bench, extracted head, sign-off run of
-section 9). On a second set of ten draws (scratch run, section 9) the
-difference reached 12.0 ns, so events closer than about 14 ns must be treated as
-simultaneous.
+differ by at most 7.9 ns (order bench, extracted head, sign-off run of
+section 9). Earlier drawings of the comparator, each with its own set
+of ten draws, gave differences of up to 13.3 ns (order bench, section
+9), so events closer than about 14 ns must be treated as simultaneous.
 
 Thresholds must lie within 1.55 to 1.95 V on the rail and -0.15 to
 0.25 V on the ground, where the trip error is characterised. The
@@ -349,7 +359,7 @@ references are driven through at most 10 kohm with 2 pF, and the sense
 pins through at most 100 ohm, as in every testbench.
 
 A rail that settles exactly at its threshold raises the supply current
-to 18.8 uA at tt and up to 26.4 uA at ff 85 C 1.98 V (iq_trip bench,
+to 19.2 uA at tt and up to 27.6 uA at ff 85 C 1.98 V (iq_trip bench,
 extracted head, sign-off run of section 9).
 
 8. Plots
@@ -357,8 +367,8 @@ extracted head, sign-off run of section 9).
 
 The plots are made by doc/plots/make_datasheet_plots.py from the
 sign-off run of section 9, except the layout picture, which
-doc/plots/make_layout_png.py draws from the extracted GDS of the six
-leaves.
+doc/plots/make_layout_png.py draws from the GDS that signoff extract
+writes for the head, the bias core and the lockout.
 
 .. figure:: plots/trip_error.png
 
@@ -379,36 +389,38 @@ leaves.
 .. figure:: plots/bias_startup_ss.png
 
    Bias current after VDDA ramps of 1, 10 and 100 us at ss -40 C 1.62 V
-   (bias bench, schematic).
+   (bias bench, extracted bias core and heads).
 
 .. figure:: plots/pulse_rail_1v55_under_ss.png
 
    A 300 ns and a 100 ns undershoot 40 mV below the static trip point
    of a 1.55 V rail threshold at ss -40 C 1.62 V (pulse bench, extracted
-   head). Both set the flag at this corner, the 100 ns one 110 ns after
+   head). Both set the flag at this corner, the 100 ns one 100 ns after
    the input crossed the trip point.
 
 .. figure:: plots/layout_head.png
 
-   The six drawn leaves of one head (Magic, from the kit's device
-   generators).
+   One drawn head (left, its six leaves wired as one cell), the bias
+   core and the lockout (Magic, from the kit's device generators).
 
 9. Verification runs
 --------------------
 
-Every figure in sections 4 to 6 comes from one `.ci/run` in a fresh
-clone on 2026-12-24 (commit b55871a, 14.4 minutes on 8 cores). It ran
+Every figure in sections 4 to 7 comes from one `.ci/run` in a fresh
+clone on 2026-12-25 (commit 2bd3cd8, 24.9 minutes on 8 cores). It ran
 `signoff run signoff/nowsem.toml` and `signoff run signoff/head.toml`,
 and both ended SIGNOFF PASS with nothing pending. Two stretch rows are
 missed and gate nothing: 100 ns excursions at tt (5 of 14 cases missed)
-and the trip-point supply current at every corner (26.4 uA at ff 85 C
-1.98 V). The second set of ten mismatch draws in section 7 comes from a
-scratch rerun of the order bench outside CI, with the change applied to
-the previous comparator cell's extracted netlist (doc/design_notes.rst,
-section 1.6). The sign-off labels its rows "on the schematic" because
-the bias core and the lockout are never drawn, while the six leaves of
-each head are simulated from their extracted layout.
-The corner crossings (ss -40 C at 1.62 and 1.98 V with resistors and
-capacitors at their low extreme, ff 85 C at 1.62 and 1.98 V with them at
-their high extreme, and tt at -40 and 85 C) were run once outside CI on
-the schematic netlists, and the design notes give their table.
+and the trip-point supply current at every corner (27.6 uA at ff 85 C
+1.98 V). The sign-off report labels the rows of the main configuration
+"configured", its word for netlists named by the cells' layout keys,
+and none "on the schematic", and labels those of the drawn cells
+"layout". The earlier ordering differences in section 7 come from the
+first sign-off run with the whole head drawn and from the interim
+layouts of the comparator's rerouting (order bench at tt, 10 samples,
+doc/design_notes.rst, sections 1.5 and 1.6). The corner crossings (ss
+-40 C at 1.62 and 1.98 V with resistors and capacitors at their low
+extreme, ff 85 C at 1.62 and 1.98 V with them at their high extreme,
+and tt at -40 and 85 C) were run once outside CI on the schematic
+netlists before the cells below the top level were drawn, and the
+design notes give their table. They were not rerun on the drawn cells.

@@ -255,7 +255,7 @@ Vectors lost between analyses
 
 Names shadowed by nodes
   After a DC analysis of the one-head bench, the loop vector sel read as
-  the node voltage v(sel). Loop vectors now carry a mode_ prefix.
+  the node voltage v(sel). Loop vectors now carry the prefix ``mode_``.
 
 Negative values in compose
   compose parsed "1.95 -0.15" as one expression (1.80). Negative values

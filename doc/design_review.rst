@@ -499,3 +499,118 @@ from the project's benches. A row marked Open has no fix yet.
      - minor
      - The RTL now holds CLR for exactly 32 cycles.
      - capture bench (configuration write).
+
+4. Review of the drawn leaves, the model and the controller
+-----------------------------------------------------------
+
+The landed design with its six head leaves drawn was read as a design
+review, with the logs of a clean-clone sign-off run, and probed on cases
+that its benches did not run. The rows below give each finding with
+the fix taken and the run that covers it. Every figure comes from the
+clean-clone `.ci/run` of 2026-12-25 (commit 2bd3cd8) unless the row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 40
+     - The head's own wiring, the bias core and the lockout were not
+       drawn, the head carried estimated loads of 6 to 10 fF on its
+       shifted nets, and the report labelled every transistor row "on
+       the schematic".
+     - blocker
+     - nowsem_head is drawn as one cell that places the six drawn
+       leaves and wires them from their own port positions, with RS and
+       RR, GS and GR, INS and INR each on metal4 as a pair of equal
+       length (11.56, 18.24 and 14.52 um) with a VSSA shield outside
+       each net. The bias core and the lockout are drawn from the kit's
+       generators, the resistors from the poly resistor generator and
+       the start-up capacitor from the MIM generator. The head has lost
+       its estimates, and every drawn cell has its layout key.
+     - signoff/head.toml: DRC and LVS of all nine cells, block rows
+       head_pulse_delay (172.4 ns at ss against 210 ns), bias_core_floor
+       (0.148 uA at ss against 0.14 uA), bias_core_ceiling, bias_core_startup
+       (1.26 us against 2 us), lockout_delay (0.49 ns against 1 ns) and
+       lockout_release (1.35 ns against 2 ns). The main configuration's
+       report labels every transistor row "configured", its word for
+       netlists taken from the layout keys, and none "on the
+       schematic".
+   * - 41
+     - The comparator's input pairs were single devices mirrored about
+       one axis, and its fold sources and sink mirror 25.3 and 16.6 um
+       apart, so a linear gradient would give an offset that no
+       fixed-seed row shows.
+     - major
+     - Each device of the two pairs, the fold sources and the sink
+       mirror is two fingers on separate device lines. The NMOS and
+       PMOS pairs stand in A B B A rows with dummies at the ends, the
+       sink mirror and the fold sources as cross-coupled quads.
+       Rerouting the split cell kept b2 at 4.5 fF and a2 at 6.2 fF,
+       which a first cut had raised to 7.3 and 7.8 fF (design notes,
+       section 1.5).
+     - tests/test_layout.py reads build/layout/nowsem_comparator.mag
+       and fails unless each group's centroids lie within 0.1 um, and
+       its reader is tested on hand-written cells. DRC and LVS of the
+       comparator, the comparator row (127.0 ns at ss against 200 ns)
+       and the 15 trip rows (worst 19.0 mV at ff 85 C 1.98 V).
+   * - 42
+     - No circuit fault moved a figure of the model, and the comparator
+       tail fault only stopped the model bench.
+     - major
+     - The model bench prints every fitted parameter, and the project
+       row model_offset_rail holds the rail undershoot mode's fitted
+       offset within 10 mV at tt. The fault replica_wide_follower draws
+       the rail replica follower 1.5 um wide instead of 1 um. A block
+       run without a decision fails the bench with a message that names
+       the edge and the overdrive.
+     - faults check: model_offset_rail reads 30.7 mV with the fault
+       and 0.28 mV without it. tests/test_fit.py: synthetic comparator
+       runs give a 100 ns delay at every decision, and runs with one
+       decision missing fail with "no fall decision at 15 mV" or "no
+       rise decision at 80 mV".
+   * - 43
+     - A trip bracket could rest on an operating point that ngspice
+       reached through its transient fallback, with the head's bias
+       checked only once before the search.
+     - minor
+     - The trip and tempco searches check the head's bias current at
+       every operating point and the pulse search checks the voltage
+       across each head's bias diode, failing the run below 0.1 uA or
+       0.15 V. The post-processing refuses a run whose log holds
+       "Transient op started". With that refusal in place, the first
+       sign-off run of the drawn head failed at the trip bench's
+       ff 85 C 1.62 V seed 27 and at the tempco bench with the replica
+       fault. A DC iteration limit of 400 and a 1 Tohm shunt on every
+       node let both converge without the fallback.
+     - tests/test_post.py: the trip, tempco and pulse cases with the
+       fallback lines of tests/cases/fallback_log.txt, put first or
+       last in the log, fail with no figure, and with the gmin-stepping
+       lines of tests/cases/gmin_log.txt they pass. The trip bench at
+       ff 85 C 1.62 V over 30 samples (signoff sim) logged no fallback.
+   * - 44
+     - The delay margin was judged without mismatch, while the head
+       bias's 3.4 um2 mirrors spread the unit current by about 7%.
+     - minor (estimate)
+     - The head bias's mirrors are now 0.84/16 um LVT PMOS and
+       0.88/16 um NMOS at the old W/L, which took the unit current's
+       spread at ss from 9.5% to 7.9% (rail) and from 8.4% to 7.3%
+       (ground) one sigma (head_bias bench, 30 samples, extracted). The
+       bias core's own output carries 7.2% of it.
+     - project rows pulse_mismatch and pulse_mismatch_delay: the pulse
+       bench's slowest case (ground 0.25 V overshoot, only = 7) at
+       ss -40 C 1.62 V over 10 samples, no miss and 204.1 ns at three
+       sigma against 300 ns. The ten delays run from 153.1 to 185.2 ns
+       and are printed by each sample's run.
+   * - 45
+     - `make sim`, the README's first command, failed on a fresh clone
+       because nothing had drawn the layout yet.
+     - major
+     - Every make target that simulates depends on `make layout`, and
+       the unit tests run after it.
+     - `.ci/run` runs `make sim` in its fresh clone before `make test`
+       and fails if it fails. It passed in the clean-clone run.

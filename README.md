@@ -46,42 +46,52 @@ EN, SEL and POL must change only while CLR is asserted.
 ## 2. Results
 
 Every figure below comes from one `.ci/run` in a fresh clone with an empty
-HOME on 2026-12-24 (commit b55871a, which shortened the comparator's
-first pull-up, 14.4 minutes on 8 cores), the run that the CI table in section 3 times. The six leaf
-blocks of the head (selector, head logic, both shifters, head bias and
-comparator) are simulated from their extracted layout in every bench.
-The bias core, the lockout and the wires between blocks stay schematic
-with estimated loads, so the column Netlist says "extracted head", while
-signoff's own report labels these rows "on the schematic" because two of
-their cells are schematic. Worst is the worst value over the corners
-that the row names. Trip errors are mean plus or minus three sigma over
-30 fixed mismatch seeds at each of the four corners.
+HOME on 2026-12-25 (commit 2bd3cd8, 24.9 minutes on 8 cores), the run
+that the CI table in section 3 times. Every analog block below the top
+level is drawn and simulated from its extracted layout in every bench:
+the whole head (its six leaves and the wiring between them), the bias
+core and the lockout. Only nowsem_top, the level that joins the four
+heads, the bias core and the lockout, stays a schematic with estimated
+wire loads. signoff's report gives each row's netlist in its own
+words: it labels every transistor row of `signoff/nowsem.toml`
+"configured" (its word, for a configuration of kind models, for a row
+whose cells all take the netlist named by their layout keys, here the
+Magic extractions) and none "on the schematic", and it labels the rows
+of `signoff/head.toml` "layout" (its word for kind analog, with
+"Extracted netlists" in its summary). It never prints the word
+extracted for the main configuration, so the Netlist column below
+gives the report's label. Worst is the worst value over the corners that the row names. Trip
+errors are mean plus or minus three sigma over 30 fixed mismatch seeds
+at each of the four corners.
 
 | Row | Bench | Limit | Worst | Corner of the worst | Netlist | Status |
 |---|---|---|---|---|---|---|
-| quiescent current, four heads armed | iq | at most 22 uA | 17.67 uA | tt_027C_1v80 (only) | extracted head | met |
-| 300 ns excursions missed, 14 cases | pulse | 0 | 0 | every corner | extracted head | met |
-| worst 300 ns delay (project row) | pulse | at most 210 ns | 177.2 ns | ss_n40C_1v62 | extracted head | met |
-| pulse bench's static trip error (project row) | pulse | within 30 mV | +3.76 mV | ff_085C_1v98 | extracted head | met |
-| trip error, rail 1.55 V | trip | within 30 mV | -15.1 mV | ss_n40C_1v62 | extracted head | met |
-| trip error, rail 1.95 V | trip | within 30 mV | -20.2 mV | ss_n40C_1v62 | extracted head | met |
-| trip error, ground -0.15 V | trip | within 30 mV | +19.6 mV | ff_085C_1v98 | extracted head | met |
-| trip error, ground 0.25 V | trip | within 30 mV | -17.4 mV | ss_n40C_1v62 | extracted head | met |
-| trip error, eleven further thresholds (project rows) | trip | within 30 mV | +18.8 mV (ground -0.10 V) | ff_085C_1v98 | extracted head | met |
-| trip drift, -40 and 85 C against 27 C | tempco | at most 12 mV | 2.73 mV | ff_085C_1v98 | extracted head | met |
-| tempco bench's 27 C trip error (project row) | tempco | within 30 mV | +1.03 mV | ff_085C_1v98 | extracted head | met |
-| peak supply current, one input swept through its trip point (project row) | iq_trip | at most 22 uA at tt | 18.83 uA | tt_027C_1v80 | extracted head | met |
-| the same at every corner (stretch project row) | iq_trip | at most 22 uA | 26.43 uA | ff_085C_1v98 | extracted head | missed, gates nothing |
-| false flags after a 150 mV VDDA step (project row) | supply_step | 0 | 0 | every corner | extracted head | met |
-| armed after a 10 us ramp, clear until 15 us | startup | at most 20 us | 15.005 us | every corner | extracted head | met |
-| false flags after the clear | startup | 0 | 0 | every corner | extracted head | met |
-| bias start-up after 1, 10 and 100 us ramps | bias | at most 5 us | 1.16 us | ss_n40C_1v62 | schematic | met |
-| published sequence, wrong flag bits | function | 0 | 0 | every corner | extracted head | met |
-| flag checkpoints | function | at least 12 | 12 | every corner | extracted head | met |
-| two heads 10 ns apart, both orders (project row) | order | 0 | 0 | every corner | extracted head | met |
-| the same over 10 mismatch seeds (project row) | order | 0 | 0 in every seed | tt_027C_1v80 | extracted head | met |
-| 100 ns excursions missed at typical (stretch) | pulse | 0 | 5 of 14 | tt_027C_1v80 | extracted head | missed, gates nothing |
-| model delay at 40 mV against the extracted head | model | within 20% | +16.4% (rail 1.55 V under) | tt_027C_1v80 (only) | model and extracted head | met |
+| quiescent current, four heads armed | iq | at most 22 uA | 18.08 uA | tt_027C_1v80 (only) | configured | met |
+| 300 ns excursions missed, 14 cases | pulse | 0 | 0 | every corner | configured | met |
+| worst 300 ns delay (project row) | pulse | at most 210 ns | 172.4 ns | ss_n40C_1v62 | configured | met |
+| slowest case over 10 mismatch samples, missed (project row) | pulse, only = 7 | 0 | 0 | ss_n40C_1v62 (only) | configured | met |
+| the same case's delay, mean plus three sigma (project row) | pulse, only = 7 | at most 300 ns | 204.1 ns | ss_n40C_1v62 (only) | configured | met |
+| pulse bench's static trip error (project row) | pulse | within 30 mV | +4.35 mV | ff_085C_1v98 | configured | met |
+| trip error, rail 1.55 V | trip | within 30 mV | +16.0 mV | ff_085C_1v98 | configured | met |
+| trip error, rail 1.95 V | trip | within 30 mV | -18.7 mV | ss_n40C_1v62 | configured | met |
+| trip error, ground -0.15 V | trip | within 30 mV | +19.0 mV | ff_085C_1v98 | configured | met |
+| trip error, ground 0.25 V | trip | within 30 mV | -16.5 mV | ss_n40C_1v62 | configured | met |
+| trip error, eleven further thresholds (project rows) | trip | within 30 mV | +18.2 mV (ground -0.10 V) | ff_085C_1v98 | configured | met |
+| trip drift, -40 and 85 C against 27 C | tempco | at most 12 mV | 2.44 mV | ff_085C_1v98 | configured | met |
+| tempco bench's 27 C trip error (project row) | tempco | within 30 mV | +1.12 mV | ff_085C_1v98 | configured | met |
+| peak supply current, one input swept through its trip point (project row) | iq_trip | at most 22 uA at tt | 19.18 uA | tt_027C_1v80 | configured | met |
+| the same at every corner (stretch project row) | iq_trip | at most 22 uA | 27.65 uA | ff_085C_1v98 | configured | missed, gates nothing |
+| false flags after a 150 mV VDDA step (project row) | supply_step | 0 | 0 | every corner | configured | met |
+| armed after a 10 us ramp, clear until 15 us | startup | at most 20 us | 15.005 us | every corner | configured | met |
+| false flags after the clear | startup | 0 | 0 | every corner | configured | met |
+| bias start-up after 1, 10 and 100 us ramps | bias | at most 5 us | 1.41 us | ss_n40C_1v62 | configured | met |
+| published sequence, wrong flag bits | function | 0 | 0 | every corner | configured | met |
+| flag checkpoints | function | at least 12 | 12 | every corner | configured | met |
+| two heads 10 ns apart, both orders (project row) | order | 0 | 0 | every corner | configured | met |
+| the same over 10 mismatch seeds (project row) | order | 0 | 0 in every seed | tt_027C_1v80 | configured | met |
+| 100 ns excursions missed at typical (stretch) | pulse | 0 | 5 of 14 | tt_027C_1v80 | configured | missed, gates nothing |
+| model delay at 40 mV against the extracted head | model | within 20% | -19.5% (rail 1.95 V under) | tt_027C_1v80 (only) | model and configured | met |
+| model's fitted rail undershoot offset (project row) | model | within 10 mV | +0.28 mV | tt_027C_1v80 (only) | model fitted on configured | met |
 | timestamp after the flag edge, least and most | capture | 0 to 3 cycles | 2 and 2 cycles | no corner | model and RTL | met |
 | events with a wrong head index | capture | 0 | 0 | no corner | model and RTL | met |
 | failed self-checks of the controller bench | capture | 0 | 0 | no corner | model and RTL | met |
@@ -90,20 +100,23 @@ that the row names. Trip errors are mean plus or minus three sigma over
 | routing violations and unrouted nets | flow | 0 | 0 | slow and fast Liberty | routed controller | met |
 | worst setup slack, 5% derate, 10 MHz | flow | at least 0 | 55.4 ns | slow and fast Liberty | routed controller | met |
 | worst hold slack, 5% derate | flow | at least 0 | 0.092 ns | slow and fast Liberty | routed controller | met |
-| controller RTL against the transistors, errors (project row) | cosim | 0 | 0 | tt_027C_1v80 (only) | RTL and extracted head | met |
-| checks made in that run (project row) | cosim | at least 161 | 161 | tt_027C_1v80 (only) | RTL and extracted head | met |
+| controller RTL against the transistors, errors (project row) | cosim | 0 | 0 | tt_027C_1v80 (only) | RTL and configured | met |
+| checks made in that run (project row) | cosim | at least 161 | 161 | tt_027C_1v80 (only) | RTL and configured | met |
 
-The worst 300 ns delays were 144.6 ns at tt_027C_1v80, 177.2 ns at
-ss_n40C_1v62, 147.3 ns at ff_085C_1v98 and 134.5 ns at ff_085C_1v62, of
-which the follower's lag was at most 69.9, 81.4, 55.2 and 54.3 ns (pulse
+The worst 300 ns delays were 141.9 ns at tt_027C_1v80, 172.4 ns at
+ss_n40C_1v62, 137.4 ns at ff_085C_1v98 and 128.3 ns at ff_085C_1v62, of
+which the follower's lag was at most 72.1, 86.8, 54.8 and 53.8 ns (pulse
 bench, from the input crossing the static trip point to FLAG at half of
-VDDA). Two heads excited 10 ns apart name the earlier head at every corner
-without mismatch and in all ten mismatch seeds at tt, where the two
-heads' delays differ by at most 8.0 ns. On another set of ten draws
-(the previous comparator cell's extracted netlist with the change,
-scratch run of the order bench) the same circuit differed
-by up to 12.0 ns, so the datasheet gives an ordering window of about
-14 ns. signoff/pending is empty. The design review
+VDDA). The slowest case at the slow cold corner (ground 0.25 V
+overshoot) took 153.1 to 185.2 ns over the ten mismatch samples. Two
+heads excited 10 ns apart name the earlier head at every corner without
+mismatch and in all ten mismatch samples at tt, where the two heads'
+delays differ by at most 7.9 ns. Earlier drawings of the comparator,
+each with its own set of draws, gave up to 13.3 ns (design notes,
+section 1.6), so the datasheet keeps an ordering window of about 14 ns.
+The model's agreement row is met with a thin margin, because the model
+has no common-mode term and the drawn comparator is slower at the top
+of its input window. signoff/pending is empty. The design review
 findings and their tests are in doc/design_review.rst.
 
 The controller's RTL runs against the transistor top in the cosim bench,
@@ -111,36 +124,47 @@ in Icarus Verilog inside ngspice through d_cosim, at tt_027C_1v80. Its
 161 checks of FLAG pins and register fields found no error, and every
 TIMESTAMP fell 2 cycles after the analog flag edge.
 
-The drawn blocks are also judged alone in `signoff/head.toml`, on their
-extracted netlists, in the same CI run. It passed DRC and LVS for all six
-cells and the block rows in the next table.
+The drawn cells are also judged alone in `signoff/head.toml`, on their
+extracted netlists, in the same CI run. It passed DRC and LVS for all
+nine cells (the six leaves, the head, the bias core and the lockout)
+and the block rows in the next table.
 
-| Block row | Limit | Worst | Corner of the worst |
-|---|---|---|---|
-| selector on-resistance | at most 100 kohm | 80.2 kohm | ss_n40C_1v62 |
-| head logic delay | at most 10 ns | 1.30 ns | ss_n40C_1v62 |
-| rail shifter offset | within 1 mV | 0.001 mV | tt_027C_1v80 |
-| ground shifter offset | within 1 mV | 0.009 mV | tt_027C_1v80 |
-| head bias unit current | at least 0.24 uA | 0.255 uA | ss_n40C_1v62 |
-| comparator delay at 34 mV overdrive | at most 200 ns | 134.8 ns | ss_n40C_1v62 |
+| Block row | Cell | Limit | Worst | Corner of the worst |
+|---|---|---|---|---|
+| selector on-resistance | nowsem_select | at most 100 kohm | 80.2 kohm | ss_n40C_1v62 |
+| head logic delay | nowsem_head_logic | at most 10 ns | 1.30 ns | ss_n40C_1v62 |
+| rail shifter offset | nowsem_shift_rail | within 1 mV | 0.001 mV | ff_085C_1v62 |
+| ground shifter offset | nowsem_shift_ground | within 1 mV | 0.009 mV | tt_027C_1v80 |
+| head bias unit current | nowsem_head_bias | at least 0.24 uA | 0.251 uA | ss_n40C_1v62 |
+| comparator delay at 34 mV overdrive | nowsem_comparator | at most 200 ns | 127.0 ns | ss_n40C_1v62 |
+| slowest 300 ns case, IBIAS at the core's output | nowsem_head | at most 210 ns | 172.4 ns | ss_n40C_1v62 |
+| smallest bias output | nowsem_bias | at least 0.14 uA | 0.148 uA | ss_n40C_1v62 |
+| largest bias output | nowsem_bias | at most 0.25 uA at tt | 0.202 uA | tt_027C_1v80 |
+| bias start-up after a 10 us ramp | nowsem_bias | at most 2 us | 1.26 us | ss_n40C_1v62 |
+| FLAG to LOCKN falling | nowsem_lockout | at most 1 ns | 0.49 ns | ss_n40C_1v62 |
+| FLAG to LOCKN, both edges | nowsem_lockout | at most 2 ns | 1.35 ns | ss_n40C_1v62 |
+
+The head's block bench drives IBIAS from a bench current source at the
+drawn core's output at each corner (0.2015, 0.1483 and 0.2606 uA at 27,
+-40 and 85 C). Its delays were 128.4, 172.4, 140.4 and 127.4 ns at
+tt_027C_1v80, ss_n40C_1v62, ff_085C_1v98 and ff_085C_1v62.
 
 The planted faults were all caught in that run. The next table lists
-them with the row that each fails.
+them with the row that each fails and its figure with and without the
+fault.
 
-| Fault | Slip | Row it fails | Figure with the fault |
-|---|---|---|---|
-| replica_short_length | a rail replica follower whose length breaks the equal current density | tempco_trip | 66.6 mV at ff_085C_1v98 |
-| comparator_short_tail | comparator PMOS tail drawn at L = 0.5 um instead of 2 um | trip_current | 42.7 uA at tt_027C_1v80 |
-| capture_tie_priority | the controller's index search reversed, highest index wins a tie | capture_index | 5 events |
-| select_crossed_replica | the selector's replica connections crossed in its layout script | LVS of nowsem_select | mismatch |
-
-The comparator tail fault also stops the model bench: in one run with it
-applied (outside CI, tt), the bench failed before its fit, because the
-comparator never made a falling decision at 15 mV with two bias units.
+| Fault | Slip | Row it fails | Figure with the fault | Without |
+|---|---|---|---|---|
+| replica_short_length | a rail replica follower drawn at L = 1 um, which breaks the equal current density | tempco_trip | 69.3 mV at ff_085C_1v98 | 1.12 mV |
+| replica_wide_follower | a rail replica follower drawn 1.5 um wide instead of 1 um | model_offset_rail | 30.7 mV at tt_027C_1v80 | 0.28 mV |
+| comparator_short_tail | comparator PMOS tail drawn at L = 0.5 um instead of 2 um | trip_current | 43.6 uA at tt_027C_1v80 | 19.2 uA |
+| capture_tie_priority | the controller's index search reversed, highest index wins a tie | capture_index | 5 events | 0 |
+| select_crossed_replica | the selector's replica connections crossed in its layout script | LVS of nowsem_select | mismatch | match |
 
 Plots are in doc/plots, made from the same run by `make plots`
-(doc/plots/make_datasheet_plots.py), and the layout picture of the six
-drawn leaves by `make layout-png` (doc/plots/make_layout_png.py).
+(doc/plots/make_datasheet_plots.py), and the layout picture of the drawn
+head, bias core and lockout by `make layout-png`
+(doc/plots/make_layout_png.py).
 
 ## 3. Tools and set-up
 
@@ -159,47 +183,51 @@ of the next table are those commands, and the others are further targets.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the function bench at the typical corner and prints which heads latched at each checkpoint |
-| `make test` | installs pytest and numpy if they are missing, runs the unit tests, draws the layout, then runs the whole `signoff run` of `signoff/nowsem.toml` and of `signoff/head.toml` |
+| `make sim` | draws the layout, runs the function bench at the typical corner and prints which heads latched at each checkpoint |
+| `make test` | installs pytest and numpy if they are missing, draws the layout, runs the unit tests and the comparator's centroid test, then runs the whole `signoff run` of `signoff/nowsem.toml` and of `signoff/head.toml` |
 | `make layout` | runs the Magic scripts in layout/ and writes the drawn cells into build/layout |
 | `make signoff-head` | draws the cells, then runs `signoff run signoff/head.toml` (DRC, LVS and the block rows on the extracted netlists) |
 | `make capture` | runs the controller's bench and reset test in Icarus |
 | `make flow` | runs the controller through the stock sky130hd flow (build/ only) |
 | `make plots` | writes the datasheet plots from the last whole sign-off run |
-| `make layout-png` | writes the picture of the six drawn leaves into doc/plots |
+| `make layout-png` | writes the picture of the drawn head, bias core and lockout into doc/plots |
 | `make crossings` | runs each block's shortest bench at the corner crossings (outside CI, results in doc/design_notes.rst) |
 
-`.ci/run` installs what it uses, prints `signoff/pending` and calls
-`make test`. The locked limits are kept as equal copies in
+`.ci/run` installs what it uses, prints `signoff/pending`, runs
+`make sim` on its fresh clone and then `make test`, and fails if either
+fails. Every make target that simulates draws the layout first. The locked limits are kept as equal copies in
 `signoff/nowsem.limits.toml` and `signoff/head.limits.toml` and are never
 edited here (`make lock` refreshes the copies).
 
 The next table gives each bench's time in the CI run of section 2, as
 the longest single run at each corner in minutes. Runs share the 8 cores,
 so a run on an idle machine is shorter. Trip runs are the 30 mismatch
-samples of each corner, and order runs at tt include the 10 mismatch
-samples. The whole `.ci/run` took 14.4 minutes, of which the nowsem
-sign-off's benches took 13.0 minutes, its three faults 0.9 minutes and
-the head configuration under a minute.
+samples of each corner, order runs at tt include the 10 mismatch
+samples, and pulse runs at ss include the slowest case's 10 mismatch
+samples. The whole `.ci/run` took 24.9 minutes, of which the nowsem
+sign-off's benches took 18.9 minutes, its four simulated faults
+2.9 minutes and the head configuration under a minute. A fault's time
+is the whole fault, its runs at every corner that its row names.
 
 | Bench | Runs | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | ff_085C_1v62 |
 |---|---|---|---|---|---|
-| iq | 1 | 0.4 | | | |
-| iq_trip | 4 | 1.1 | 1.9 | 1.6 | 1.6 |
-| pulse | 4 | 5.5 | 6.1 | 6.0 | 5.5 |
-| trip | 120 | 0.3 | 0.5 | 0.3 | 0.4 |
-| tempco | 4 | 0.2 | 0.2 | 0.4 | 0.2 |
-| startup | 4 | 0.5 | 0.5 | 0.4 | 0.6 |
-| bias | 4 | 0.8 | 0.7 | 0.8 | 0.9 |
-| function | 4 | 1.4 | 1.5 | 1.6 | 1.4 |
-| order | 14 | 0.7 | 0.5 | 0.5 | 0.6 |
-| supply_step | 4 | 0.7 | 0.4 | 0.4 | 0.4 |
-| model | 1 | 1.4 | | | |
-| cosim | 1 | 1.2 | | | |
+| iq | 1 | 0.6 | | | |
+| iq_trip | 4 | 2.7 | 3.7 | 2.9 | 1.9 |
+| pulse | 14 | 6.1 | 7.7 | 6.1 | 5.6 |
+| trip | 120 | 0.4 | 0.6 | 0.4 | 0.4 |
+| tempco | 4 | 0.4 | 0.3 | 0.6 | 0.4 |
+| startup | 4 | 0.9 | 0.8 | 0.8 | 0.9 |
+| bias | 4 | 1.1 | 1.3 | 1.3 | 1.0 |
+| function | 4 | 2.5 | 2.7 | 2.0 | 2.5 |
+| order | 14 | 1.2 | 0.9 | 1.0 | 0.9 |
+| supply_step | 4 | 1.1 | 0.9 | 0.7 | 0.6 |
+| model | 1 | 2.1 | | | |
+| cosim | 1 | 2.9 | | | |
 | capture (no corner) | 1 | under 0.1 | | | |
-| flow (no corner) | 1 | 2.7 | | | |
-| fault replica_short_length (tempco) | 4 | 0.2 | 0.2 | 0.3 | 0.2 |
-| fault comparator_short_tail (iq_trip) | 1 | 0.7 | | | |
+| flow (no corner) | 1 | 3.3 | | | |
+| fault replica_short_length (tempco, every corner) | 4 | 1.1 in all | | | |
+| fault replica_wide_follower (model) | 1 | 2.0 | | | |
+| fault comparator_short_tail (iq_trip) | 1 | 2.9 | | | |
 | fault capture_tie_priority (capture) | 1 | under 0.1 | | | |
 
 ## 4. Layout of the repository
@@ -207,7 +235,7 @@ the head configuration under a minute.
 | Folder | Content |
 |---|---|
 | circuits/ | one subcircuit a block, sizes explained beside the devices |
-| layout/ | Magic Tcl scripts that draw the leaf blocks from the kit's device generators, with their shared primitives in draw.tcl |
+| layout/ | Magic Tcl scripts that draw every analog cell below the top level from the kit's device generators (the head places its six drawn leaves), with their shared toolkit in draw.tcl |
 | benches/ | plain ngspice decks, one a bench, and their shared fixtures |
 | nowsem_meas/ | trip point, delay, settling and worst-case extraction, the model fit, the command benches' drivers and the flow report reader |
 | rtl/ | event-capture controller |
