@@ -6,6 +6,30 @@
 # pad centres in the global array pad, in the script's own coordinates.
 
 set draw_dx 0
+
+# ------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------
+
+# new cell in microns, Magic's own DRC off while drawing
+proc start_cell {name} {
+    units microns
+    snap internal
+    drc off
+    cellname create $name
+    load $name
+}
+
+# x of column k on a pitch from x0, and of the gap on its right
+proc column {k} {
+    global x0 pitch
+    return [expr {$x0 + $k * $pitch}]
+}
+
+proc gap {k} {
+    global pitch
+    return [expr {[column $k] + $pitch / 2.0}]
+}
 set device_defs {}
 
 # ------------------------------------------------------------------
@@ -473,7 +497,7 @@ proc shape {net level x1 y1 x2 y2} {
 
 # distance between rectangles along the worse axis, negative when they
 # overlap
-proc gap {r s} {
+proc spacing {r s} {
     lassign $r a1 b1 a2 b2
     lassign $s c1 d1 c2 d2
     return [expr {max($c1-$a2, $a1-$c2, $d1-$b2, $b1-$d2)}]
@@ -488,7 +512,7 @@ proc clash_check {} {
         for {set j [expr {$i+1}]} {$j < $n} {incr j} {
             lassign [lindex $draw_shapes $j] other level2 u1 v1 u2 v2
             if {$other eq $net || $level2 != $level} continue
-            if {[gap [list $x1 $y1 $x2 $y2] [list $u1 $v1 $u2 $v2]] < $mag_space($level) - 0.001} {
+            if {[spacing [list $x1 $y1 $x2 $y2] [list $u1 $v1 $u2 $v2]] < $mag_space($level) - 0.001} {
                 puts "clash: $net and $other on m$level at ($x1 $y1 $x2 $y2) and ($u1 $v1 $u2 $v2)"
                 incr count
             }
@@ -592,7 +616,7 @@ proc port_metal {cell port} {
     set front {}
     set rest {}
     foreach r $mag_rects($cell,$level) {
-        if {[gap $r $seed] <= 0} {lappend front $r} else {lappend rest $r}
+        if {[spacing $r $seed] <= 0} {lappend front $r} else {lappend rest $r}
     }
     set metal {}
     while {[llength $front]} {
@@ -601,7 +625,7 @@ proc port_metal {cell port} {
             lappend metal $r
             set keep {}
             foreach s $rest {
-                if {[gap $r $s] <= 0} {lappend next $s} else {lappend keep $s}
+                if {[spacing $r $s] <= 0} {lappend next $s} else {lappend keep $s}
             }
             set rest $keep
         }
@@ -618,7 +642,7 @@ proc on_port {name port x y} {
     lassign [port_metal [lindex $inst($name) 0] $port] level metal
     lassign [to_child $name $x $y] u v
     foreach r $metal {
-        if {[gap $r [list $u $v $u $v]] <= 0.0001} {return 1}
+        if {[spacing $r [list $u $v $u $v]] <= 0.0001} {return 1}
     }
     return 0
 }
@@ -669,7 +693,7 @@ proc access_find {net name port prefer} {
             set near($level) {}
             set source [expr {$level == $from ? $rest : $mag_rects($cell,$level)}]
             foreach r $source {
-                if {[gap $r $window] < 0} {lappend near($level) $r}
+                if {[spacing $r $window] < 0} {lappend near($level) $r}
             }
             foreach s $draw_shapes {
                 lassign $s other level2 x1 y1 x2 y2
@@ -677,7 +701,7 @@ proc access_find {net name port prefer} {
                 set r [list {*}[to_child $name $x1 $y1] {*}[to_child $name $x2 $y2]]
                 set r [list [expr {min([lindex $r 0],[lindex $r 2])}] [expr {min([lindex $r 1],[lindex $r 3])}] \
                             [expr {max([lindex $r 0],[lindex $r 2])}] [expr {max([lindex $r 1],[lindex $r 3])}]]
-                if {[gap $r $window] < 0} {lappend near($level) $r}
+                if {[spacing $r $window] < 0} {lappend near($level) $r}
             }
         }
 
@@ -702,7 +726,7 @@ proc access_find {net name port prefer} {
             lassign $candidate distance x y
             set on 0
             foreach r $metal {
-                if {[gap $r [list $x $y $x $y]] <= 0} {set on 1; break}
+                if {[spacing $r [list $x $y $x $y]] <= 0} {set on 1; break}
             }
             if {!$on} continue
             set choice {}
@@ -713,7 +737,7 @@ proc access_find {net name port prefer} {
                     set pad [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
                     set clear 1
                     foreach r $near($level) {
-                        if {[gap $r $pad] < $mag_space($level)} {set clear 0; break}
+                        if {[spacing $r $pad] < $mag_space($level)} {set clear 0; break}
                     }
                     if {$clear} {set found $option; break}
                 }

@@ -6,13 +6,9 @@
 set cell    nowsem_head
 set outdir  build/layout
 
-units microns
-snap internal
-drc off
 addpath $outdir
-cellname create $cell
-load $cell
 source layout/draw.tcl
+start_cell $cell
 
 # ------------------------------------------------------------------
 # Floor plan (um)

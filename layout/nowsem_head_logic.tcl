@@ -6,12 +6,8 @@
 set cell    nowsem_head_logic
 set outdir  build/layout
 
-units microns
-snap internal
-drc off
-cellname create $cell
-load $cell
 source layout/draw.tcl
+start_cell $cell
 
 # ------------------------------------------------------------------
 # Geometry (um)
@@ -40,17 +36,6 @@ set height    8.85
 # ------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------
-
-proc column {k} {
-    global x0 pitch
-    return [expr {$x0 + $k * $pitch}]
-}
-
-# centre of the gap on the right of column k
-proc gap {k} {
-    global pitch
-    return [expr {[column $k] + $pitch / 2.0}]
-}
 
 # minimum-length kit device centred in column k of a row
 proc place {name model w k y} {

@@ -6,12 +6,8 @@
 set cell    nowsem_lockout
 set outdir  build/layout
 
-units microns
-snap internal
-drc off
-cellname create $cell
-load $cell
 source layout/draw.tcl
+start_cell $cell
 
 # ------------------------------------------------------------------
 # Geometry (um)
@@ -32,16 +28,6 @@ set well_y    3.20
 set row_p     4.80
 set vdda_y    6.80
 set height    7.28
-
-proc column {k} {
-    global x0 pitch
-    return [expr {$x0 + $k * $pitch}]
-}
-
-proc gap {k} {
-    global pitch
-    return [expr {[column $k] + $pitch / 2.0}]
-}
 
 # ------------------------------------------------------------------
 # Devices

@@ -6,12 +6,8 @@
 set cell    nowsem_select
 set outdir  build/layout
 
-units microns
-snap internal
-drc off
-cellname create $cell
-load $cell
 source layout/draw.tcl
+start_cell $cell
 
 # ------------------------------------------------------------------
 # Geometry (um)
