@@ -113,6 +113,22 @@ proc place {name model w l x row {contacts tb}} {
     device $name $model $w $l $x $y 1 $contacts
 }
 
+# end dummies of a 2x2 quad: the lower pair shorted down to the rail,
+# the upper pair to the lower row, each bridged to the outer pad of its
+# row's end finger (lower left, lower right, upper left, upper right)
+proc quad_ends {dummies ends rail low high} {
+    lassign $dummies d0 d1 d2 d3
+    lassign $ends e0 e1 e2 e3
+    dummy  $d0 $rail
+    dummy  $d2 $low
+    dummy  $d1 $rail
+    dummy  $d3 $low
+    bridge $d0 $e0 $low
+    bridge $e1 $d1 $low
+    bridge $d2 $e2 $high
+    bridge $e3 $d3 $high
+}
+
 # ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------
@@ -312,14 +328,7 @@ foreach {x top} [list $x_b1_left $mirror_low  $x_b1_right $t_b1] {
 # ------------------------------------------------------------------
 
 # VSSA: outer pads to the dummies, dummies down to the rail
-foreach {dummy_low dummy_high} {xdb0 xdb2  xdb1 xdb3} {
-    dummy $dummy_low  $vssa2_y
-    dummy $dummy_high $mirror_low
-}
-foreach {left right y} [list xdb0 xmb1a $mirror_low  xmb2a xdb1 $mirror_low \
-                             xdb2 xmb2b $mirror_high xmb1b xdb3 $mirror_high] {
-    bridge $left $right $y
-}
+quad_ends {xdb0 xdb1 xdb2 xdb3} {xmb1a xmb2a xmb2b xmb1b} $vssa2_y $mirror_low $mirror_high
 
 # c1 on every gate: up each column on metal2, across the upper row and
 # out to the left on metal3
@@ -540,14 +549,7 @@ stack   $x $y
 # pads. The gates join the fold reference stack's lower gate pads, and
 # the drains cross in the middle, a2 on metal2 and a1 on metal3.
 
-foreach {dummy_low dummy_high} {xdf0 xdf2  xdf1 xdf3} {
-    dummy $dummy_low  $vdda_y
-    dummy $dummy_high $source_low
-}
-foreach {left right y} [list xdf0 xma2a $source_low  xma1a xdf1 $source_low \
-                             xdf2 xma1b $source_high xma2b xdf3 $source_high] {
-    bridge $left $right $y
-}
+quad_ends {xdf0 xdf1 xdf2 xdf3} {xma2a xma1a xma1b xma2b} $vdda_y $source_low $source_high
 foreach {low high top} {xma2a xma1b xmar1  xma1a xma2b xmar2} {
     gate_pair $low $high
     gate_pair $high $top
