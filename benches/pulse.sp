@@ -19,7 +19,9 @@ Nowsem pulse bench: 300 ns and 100 ns excursions past the static trip point
 .param hd=0 csel=0 cpol=1 cthr=1.55 cidle=1.8
 .param pa=0 pb=0
 
-* one case alone when only is its index, every case when it is -1
+* one case alone when only is its index, every case when it is -1; a
+* row's own value of only comes earlier in the run deck, and ngspice
+* keeps the first definition of a parameter
 .param only=-1
 .csparam only={only}
 
