@@ -206,10 +206,10 @@ samples of each corner, order runs at tt include the 10 mismatch
 samples, and pulse runs at ss include the slowest case's 10 mismatch
 samples. The whole `.ci/run` took 24.9 minutes, of which the nowsem
 sign-off's benches took 18.9 minutes, its four simulated faults
-2.9 minutes and the head configuration under a minute. A second
-clean-clone run on commit a5d7007, after a refactor of the layout
-scripts that leaves every drawn cell unchanged, gave the same figures
-and both SIGNOFF PASS in 24.2 minutes. A fault's time
+2.9 minutes and the head configuration under a minute. Two more
+clean-clone runs, on commits a5d7007 and b4232ef after refactors of the
+layout scripts that leave every drawn cell unchanged, gave the same
+figures and both SIGNOFF PASS in 24.2 and 25.8 minutes. A fault's time
 is the whole fault, its runs at every corner that its row names.
 
 | Bench | Runs | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | ff_085C_1v62 |
