@@ -194,6 +194,10 @@ minus three sigma over 30 fixed mismatch seeds, taken at the pin.
      - 0
      - 0
 
+The excursion rows are taken with the input resting at its nominal
+level (rail 1.80 V, ground 0 V), or 100 mV short of a threshold that
+this level would trip.
+
 The replica follower cancels the follower's drift, so the trip-point
 change comes from the comparator's finite gain. It is largest at ff
 85 C 1.98 V, where the gain is lowest. The drift row is taken without
@@ -345,18 +349,31 @@ itself.
 
 Two heads that trip within the lockout delay can both latch, because
 there is no mutual exclusion element. The controller then reports the
-lowest index and sets MULTI. An excursion on one head 10 ns ahead of
-another names the earlier head at every corner without mismatch and in
-every one of 10 mismatch seeds at tt, where the two heads' delays
-differ by at most 7.9 ns (order bench, extracted head, sign-off run of
-section 9). Earlier drawings of the comparator, each with its own set
-of ten draws, gave differences of up to 13.3 ns (order bench, section
-9), so events closer than about 14 ns must be treated as simultaneous.
+lowest index and sets MULTI. Two heads in the same mode that see the
+same excursion (the order bench's, 70 mV past a 1.65 V rail threshold)
+are named in order when the events are more than about 14 ns apart.
+In that bench an excursion on one head 10 ns ahead of the other names
+the earlier head at every corner without mismatch and in every one of
+10 mismatch seeds at tt, where the two heads' delays differ by at most
+7.9 ns (order bench, extracted head, sign-off run of section 9).
+Earlier drawings of the comparator, each with its own set of ten
+draws, gave differences of up to 13.3 ns (order bench, section 9),
+hence the 14 ns. The delay depends on the mode and the overdrive
+(section 6), so events on heads in different modes, or closer to their
+thresholds, can be named in the wrong order even further apart than
+14 ns, and are ordered only when they are further apart than their
+delays differ.
 
 Thresholds must lie within 1.55 to 1.95 V on the rail and -0.15 to
 0.25 V on the ground, where the trip error is characterised. The
 references are driven through at most 10 kohm with 2 pF, and the sense
-pins through at most 100 ohm, as in every testbench.
+pins through at most 100 ohm, as in every testbench. An excursion that
+starts far from its threshold is slower than section 4 gives. A ground
+undershoot to a -0.15 V threshold from a ground resting near the top of
+its range is missed at the slow, cold corner.
+
+The flags can come back set after VDDA collapses, so the heads must be
+cleared (or the controller reset) after any loss of VDDA.
 
 A rail that settles exactly at its threshold raises the supply current
 to 19.2 uA at tt and up to 27.6 uA at ff 85 C 1.98 V (iq_trip bench,

@@ -614,3 +614,10 @@ names another run.
        the unit tests run after it.
      - `.ci/run` runs `make sim` in its fresh clone before `make test`
        and fails if it fails. It passed in the clean-clone run.
+   * - 46
+     - Datasheet gave excursion delays and the 14 ns ordering rule
+       without their benches' conditions, and nothing on flags after
+       VDDA loss.
+     - minor
+     - Datasheet sections 4 and 7, README section 2 state them.
+     - None: documents only.
