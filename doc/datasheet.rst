@@ -360,9 +360,8 @@ Earlier drawings of the comparator, each with its own set of ten
 draws, gave differences of up to 13.3 ns (order bench, section 9),
 hence the 14 ns. The delay depends on the mode and the overdrive
 (section 6), so events on heads in different modes, or closer to their
-thresholds, can be named in the wrong order even further apart than
-14 ns, and are ordered only when they are further apart than their
-delays differ.
+thresholds, can be named in the wrong order more than 14 ns apart.
+They are ordered only when further apart than their delays differ.
 
 Thresholds must lie within 1.55 to 1.95 V on the rail and -0.15 to
 0.25 V on the ground, where the trip error is characterised. The

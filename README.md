@@ -110,17 +110,15 @@ which the follower's lag was at most 72.1, 86.8, 54.8 and 53.8 ns (pulse
 bench, from the input crossing the static trip point to FLAG at half of
 VDDA). The slowest case at the slow cold corner (ground 0.25 V
 overshoot) took 153.1 to 185.2 ns over the ten mismatch samples. Two
-heads in the same mode that see the same excursion (the order bench's,
-70 mV past a 1.65 V rail threshold) are named in order when the events
-are more than about 14 ns apart: excited 10 ns apart, they name the
-earlier head at every corner without mismatch and in all ten mismatch
-samples at tt, where the two heads' delays differ by at most 7.9 ns,
-and earlier drawings of the comparator, each with its own set of draws,
-gave up to 13.3 ns (design notes, section 1.6). The delay depends on
-the mode and the overdrive (datasheet section 6), so events on heads in
-different modes, or closer to their thresholds, can be named in the
-wrong order even further apart than 14 ns, and are ordered only when
-they are further apart than their delays differ.
+heads excited 10 ns apart name the earlier head at every corner without
+mismatch and in all ten mismatch samples at tt, where the two heads'
+delays differ by at most 7.9 ns. Earlier drawings of the comparator,
+each with its own set of draws, gave up to 13.3 ns (design notes,
+section 1.6). So two heads in the same mode that see the same excursion
+(the order bench's, 70 mV past a 1.65 V rail threshold) are named in
+order when the events are more than about 14 ns apart. Heads in
+different modes, or closer to their thresholds, are ordered only when
+further apart than their delays differ (datasheet section 7).
 The model's agreement row is met with a thin margin, because the model
 has no common-mode term and the drawn comparator is slower at the top
 of its input window. signoff/pending is empty. The design review
